@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CONFIG := signoff/mosaicpixel.toml
+CORNER ?= typical
+
+.PHONY: all test unit sim rtl rtl-test function clean
+
+all: rtl function
+
+include rtl/rtl.mk
+
+function: rtl
+	signoff sim $(CONFIG) function --corner typical
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: rtl unit rtl-test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+.subckt bias_loop VDDB VSS VREST VAB VLIMP VLIMN params: iab=200p ilim=30p
+
+* level-shift sink
+iab VDDB VAB {iab}
+xab VAB VAB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* on limit
+ilimp VLIMP VSS {ilim}
+xlimp VLIMP VLIMP VDDB VDDB sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* off limit, source on vrest like the pixel limiter
+ilimn VDDB VLIMN {ilim}
+xlimn VLIMN VLIMN VREST VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends bias_loop

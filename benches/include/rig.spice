@@ -1,0 +1,35 @@
+.include photodiode.spice
+.include bias_loop.spice
+.include bias_handshake.spice
+.include bias_injector.spice
+.include ../../cells/core.spice
+.include ../../cells/pixel.spice
+
+* supplies: the pixel alone on vdd, everything else on vddb
+vpix vdd 0 {vdd}
+vbench vddb 0 {vdd}
+
+* biases and periphery
+xbloop vddb 0 vrest vab vlimp vlimn bias_loop
+xbhand vddb 0 vrest vleak vtrip vrefr vpu bias_handshake
+xbinj vddb 0 vtest bias_injector
+vpdref pdref_src 0 0.3
+rpdref pdref_src vpdref 10k
+xper vddb 0 vpdref vpr vtrip vrest vpu req_row_n req_on_n req_off_n periphery
+
+* digital inputs through kit cells, so that edges are real
+xenbuf en en_src vddb 0 sg13g2_buf_1
+xt0buf test0 test0_src vddb 0 sg13g2_buf_1
+xt1buf test1 test1_src vddb 0 sg13g2_buf_1
+xt2buf test2 test2_src vddb 0 sg13g2_buf_1
+
+* the pixel
+xpix vdd 0 pd en vpr vab vlimp vlimn vleak vrest vtrip vrefr vtest test0 test1 test2
++ req_row_n req_on_n req_off_n ack_row ack_on ack_off pixel
+
+* photodiode: junction, photocurrent from the bench waveform light (1 V per A), and shot noise
+* at 2qI as a seeded random current, scaled by the bench's shot window (1 inside, 0 outside)
+xpd pd 0 photodiode
+bph pd 0 i=v(light)
+vrand rand 0 dc 0 trrandom(2 1u 0 1 0)
+bshot pd 0 i=v(shot)*v(rand)*sqrt(1.602e-19*abs(v(light))/1u)

@@ -1,0 +1,29 @@
+enabled supply current of the pixel with no activity
+.include include/rig.spice
+.include include/autoack.spice
+.param iph=1e-10
+xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
+
+vlight light 0 {iph}
+vshot shot 0 1
+ven en_src 0 {vdd}
+vt0 test0_src 0 0
+vt1 test1_src 0 0
+vt2 test2_src 0 0
+
+.tran 1u 4m
+.control
+set num_threads=1
+save i(vpix) i(vbench) v(req_on_n) v(req_off_n)
+run
+meas tran ipix avg i(vpix) from=2m to=4m
+meas tran ibench avg i(vbench) from=2m to=4m
+let idd_na = -ipix*1e9
+let bench_na = -ibench*1e9
+echo "idd_na = $&idd_na"
+echo "bench_na = $&bench_na"
+set wr_singlescale
+set wr_vecnames
+wrdata events.txt v(req_on_n) v(req_off_n)
+.endc
+.end

@@ -1,0 +1,66 @@
+trip level on a slow INT ramp, then one acknowledge cycle
+
+.include ../cells/integrator.spice
+.include ../cells/handshake.spice
+.include ../cells/periphery.spice
+.include include/bias_handshake.spice
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+xbias vddb 0 vrest vleak vtrip vrefr vpu bias_handshake
+xperiphery vddb 0 vpdref vpr vtrip vrest vpu req_row_n req_on_n req_off_n periphery
+vpdref vpdref 0 0.3
+
+vrun run 0 {vdd}
+vrun_n run_n 0 0
+xintegrator vdd 0 int vrest vleak rst integrator
+xhandshake vdd 0 int vrest vtrip vrefr run run_n ack_row ack_on req_row_n req_on_n rst handshake
+
+* differentiator output drains
+cdrains int 0 2f
+
+* 35 pA ramps INT at about 1 mV/us
+isignal 0 int pwl(0 0 5u 0 5.1u 35p)
+
+* row acknowledge held high, so both requests trip on the ramp
+vack_row ack_row 0 {vdd}
+
+* column receiver with its request and acknowledge shorted, 0.3 us delay
+backnowledge answer 0 v={vdd/2}*(1+tanh(20*({vdd/2}-v(req_on_n))))
+rdelay answer ack_on 100k
+cdelay ack_on 0 3p
+
+* end of the refractory time, RST 50 mV above VREST
+brelease release 0 v=v(vrest)+0.05
+
+* starting guess, the operating point fails from zero
+.nodeset v(vrest)=0.3 v(vleak)=0.1 v(int)=0.3 v(rst)=0
+
+.control
+set num_threads=1
+tran 0.1u 200u
+
+let half = v(vdd)[0]/2
+let high = 0.9*v(vdd)[0]
+let above = (v(int)-v(vrest))*1000
+meas tran trip_row_mv find above when v(req_row_n)=$&half fall=1
+meas tran trip_col_mv find above when v(req_on_n)=$&half fall=1
+let trip_diff_mv = trip_col_mv-trip_row_mv
+echo "trip_diff_mv = $&trip_diff_mv"
+
+meas tran t_request when v(req_row_n)=$&half fall=1
+meas tran t_withdrawn when v(req_row_n)=$&high rise=1
+let cycle_us = (t_withdrawn-t_request)*1e6
+echo "cycle_us = $&cycle_us"
+
+let rst_mv = v(rst)*1000
+meas tran rst_peak_mv max rst_mv
+meas tran t_ack_end when v(ack_on)=$&half fall=1
+meas tran reset_residue_mv find above when v(ack_on)=$&half fall=1
+meas tran t_release when v(rst)=v(release) fall=1
+let refr_us = (t_release-t_ack_end)*1e6
+echo "refr_us = $&refr_us"
+.endc
+
+.end

@@ -1,0 +1,21 @@
+.subckt photoreceptor VDD VSS VDDS PD FB AMP VPR EN_N
+
+* switched supply
+xheader VDDS EN_N VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, a few mV drop at 50 nA and little leak when off
+
+* log front end
+xmfb VDDS FB PD VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, lifts fb for off headroom at low light
+
+* feedforward onto pd
+xcx FB PD cap_cmim w=10u l=10u $ 150 fF, about kappa times pd's load over one minus kappa, cancels the pd pole
+
+* amplifier
+xmn AMP PD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copied by the vpr replica
+xmp AMP VPR VDDS VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copied by the vpr replica
+
+* power-down clamp
+xclamp AMP EN_N VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, leak small beside the amplifier current
+
+cwire_amp AMP VSS 2f $ wire estimate
+cwire_pd PD VSS 1f $ wire estimate
+.ends photoreceptor
