@@ -1,5 +1,6 @@
 mismatch sample at 100 pA: constant light, then 40% steps up and down
 .include include/rig.spice
+.include include/shot.spice
 .include include/autoack.spice
 .param iph=1e-10
 .param tup=11m tdown=14m
@@ -7,7 +8,7 @@ xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 
 vlight light 0 pwl(0 {iph} {tup} {iph} {tup+1u} {1.4*iph} {tdown} {1.4*iph} {tdown+1u} {0.84*iph})
 vshot shot 0 pwl(0 1 {tup} 1 {tup+1n} 0 {tup+1u} 0 {tup+1u+1n} 1 {tdown} 1 {tdown+1n} 0 {tdown+1u} 0 {tdown+1u+1n} 1)
-ven en_src 0 {vdd}
+ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
 vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0

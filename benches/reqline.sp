@@ -55,9 +55,6 @@ xrest29 vdd 0 vrest vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on
 xrest30 vdd 0 vrest vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on_n rst30 handshake
 xrest31 vdd 0 vrest vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on_n rst31 handshake
 
-* starting guess, the operating point fails from zero
-.nodeset v(vrest)=0.3 v(req_row_n)={vdd} v(req_on_n)={vdd}
-
 .control
 set num_threads=1
 tran 0.02u 15u
@@ -68,11 +65,12 @@ let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 meas tran line_rest_frac find row_frac at=4u
 meas tran column_rest_frac find column_frac at=4u
-meas tran t_fall when v(req_row_n)=$&low fall=1
-meas tran t_low when v(req_row_n)=$&low rise=1
-meas tran t_high when v(req_row_n)=$&high rise=1
-let fall_ns = (t_fall-5.1e-6)*1e9
-let rise_us = (t_high-t_low)*1e6
+meas tran t_falling when v(req_row_n)=$&high fall=1
+meas tran t_fallen when v(req_row_n)=$&low fall=1
+meas tran t_rising when v(req_row_n)=$&low rise=1
+meas tran t_risen when v(req_row_n)=$&high rise=1
+let fall_ns = (t_fallen-t_falling)*1e9
+let rise_us = (t_risen-t_rising)*1e6
 echo "fall_ns = $&fall_ns"
 echo "rise_us = $&rise_us"
 meas tran line_low_frac find row_frac at=8u

@@ -20,8 +20,8 @@ xhandshake vdd 0 int vrest vtrip vrefr run run_n ack_row ack_on req_row_n req_on
 * differentiator output drains
 cdrains int 0 2f
 
-* 35 pA ramps INT at about 1 mV/us
-isignal 0 int pwl(0 0 5u 0 5.1u 35p)
+* 50 pA ramps INT at about 1.6 mV/us from VREST and about 1.2 mV/us at the trip, where the leak has grown
+isignal 0 int pwl(0 0 5u 0 5.1u 50p)
 
 * row acknowledge held high, so both requests trip on the ramp
 vack_row ack_row 0 {vdd}
@@ -33,9 +33,6 @@ cdelay ack_on 0 3p
 
 * end of the refractory time, RST 50 mV above VREST
 brelease release 0 v=v(vrest)+0.05
-
-* starting guess, the operating point fails from zero
-.nodeset v(vrest)=0.3 v(vleak)=0.1 v(int)=0.3 v(rst)=0
 
 .control
 set num_threads=1
@@ -58,6 +55,10 @@ let rst_mv = v(rst)*1000
 meas tran rst_peak_mv max rst_mv
 meas tran t_ack_end when v(ack_on)=$&half fall=1
 meas tran reset_residue_mv find above when v(ack_on)=$&half fall=1
+meas tran vrest_before find v(vrest) at=$&t_request
+meas tran vrest_peak max v(vrest)
+let vrest_kick_mv = (vrest_peak-vrest_before)*1000
+echo "vrest_kick_mv = $&vrest_kick_mv"
 meas tran t_release when v(rst)=v(release) fall=1
 let refr_us = (t_release-t_ack_end)*1e6
 echo "refr_us = $&refr_us"

@@ -18,6 +18,8 @@ xmon11 ON11 AMP ON10 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps
 xmon12 ON12 AMP ON11 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
 xmon13 ON13 AMP ON12 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
 xmon14 DON AMP ON13 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
+* The limiter and its bypass hang from VDD, not VDDS. In power-down VDDS collapses under
+* light, and DON must stay high or mon conducts backwards out of fb.
 xlimp NTOP VLIMP VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the limit generator
 xbypass NTOP RUN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, small leak beside the limit
 xdiode DON DON NTOP VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to the copy
@@ -45,8 +47,8 @@ xmoff11 OFF11 GOFF OFF10 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051
 xmoff12 OFF12 GOFF OFF11 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
 xmoff13 OFF13 GOFF OFF12 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
 xmoff14 DOFF GOFF OFF13 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xlimn DOFF VLIMN NOFF VSS sg13_lv_nmos w=0.9u l=4u ng=3 as=0.204p ad=0.204p ps=2.56u pd=2.56u $ three generator units, so the limit is met with int 35 mV above vrest
-xswoff INT_OFF RUN_N NOFF VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ pfet, an nfet gate at vdd tunnels tens of pA into int
+xswoff NOFF RUN_N DOFF VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide and short, its source sits only a few tenths above ground
+xlimn NOFF VLIMN INT_OFF VSS sg13_lv_nmos w=0.9u l=4u ng=3 as=0.204p ad=0.204p ps=2.56u pd=2.56u $ three generator units, so the limit is met with int 35 mV above vrest
 xsteer VSS RUN DOFF VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pfet, an nfet at vgs 0 would leak into doff
 
 cwire_don DON VSS 1f $ wire estimate

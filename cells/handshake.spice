@@ -25,12 +25,19 @@ xcolumn REQ_COL_N request column VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p 
 xcolumn_ack column ACK_ROW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the row pull-down
 
 * refractory capacitor
-xack_row VDD ACK_ROW acknowledge VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ charges RST in tens of ns
-xack_col acknowledge ACK_COL RST VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as its series partner
-xrefractory RST VSS cap_cmim w=3.8u l=3.8u $ about 22 fF against the 0.4 nA sink for a refractory time near 25 us
+* RST is charged by a pFET to the full supply. An nFET follower from the acknowledges would stop near 0.65 V at slow_cold, which leaves the reset device off against VREST at 0.42 V.
+xack_row_p acknowledge_n ACK_ROW VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.5 um length for a low floor
+xack_col_p acknowledge_n ACK_COL VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.5 um length for a low floor
+xack_row_n acknowledge_n ACK_ROW acknowledge VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xack_col_n acknowledge ACK_COL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xcharge RST acknowledge_n VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ fills C_refr within tens of ns, 1 um length keeps its floor near 10 pA at fast_hot
+cacknowledge acknowledge_n VSS 0.5f $ wire estimate
+xrefractory RST VSS cap_cmim w=2.8u l=2.8u $ about 12 fF, discharged from VDD by the 0.4 nA sink in about 25 us
 xrelease RST RUN release VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ no sink current while RST is held
-xsink1 release VREFR sink VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the VREFR diode pair
-xsink2 sink VREFR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the VREFR diode pair
+xsink1 release VREFR sink1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the VREFR diode stack, four units for matching
+xsink2 sink1 VREFR sink2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
+xsink3 sink2 VREFR sink3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
+xsink4 sink3 VREFR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
 xhold RST RUN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ only holds RST, 0.5 um length for a low floor
 crst RST VSS 0.5f $ wire estimate
 

@@ -4,7 +4,7 @@
 xheader VDDS EN_N VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, a few mV drop at 50 nA and little leak when off
 
 * log front end
-xmfb VDDS FB PD VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, lifts fb for off headroom at low light
+xmfb VDDS FB PD VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow for fb headroom, short because gate tunnelling from fb grows with area
 
 * feedforward onto pd
 xcx FB PD cap_cmim w=10u l=10u $ 150 fF, about kappa times pd's load over one minus kappa, cancels the pd pole

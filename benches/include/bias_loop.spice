@@ -1,5 +1,8 @@
 .subckt bias_loop VDDB VSS VREST VAB VLIMP VLIMN params: iab=200p ilim=30p
 
+* The unit ratio of 196 in the level shift turns 200 pA into about 1 pA of standing current
+* in mon and moff. A 30 pA limit keeps 60 degrees of phase margin at 1 nA and 10 nA.
+
 * level-shift sink
 iab VDDB VAB {iab}
 xab VAB VAB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

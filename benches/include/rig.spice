@@ -27,9 +27,6 @@ xt2buf test2 test2_src vddb 0 sg13g2_buf_1
 xpix vdd 0 pd en vpr vab vlimp vlimn vleak vrest vtrip vrefr vtest test0 test1 test2
 + req_row_n req_on_n req_off_n ack_row ack_on ack_off pixel
 
-* photodiode: junction, photocurrent from the bench waveform light (1 V per A), and shot noise
-* at 2qI as a seeded random current, scaled by the bench's shot window (1 inside, 0 outside)
+* photodiode: junction beside the photocurrent from the bench waveform light (1 V per A)
 xpd pd 0 photodiode
 bph pd 0 i=v(light)
-vrand rand 0 dc 0 trrandom(2 1u 0 1 0)
-bshot pd 0 i=v(shot)*v(rand)*sqrt(1.602e-19*abs(v(light))/1u)

@@ -1,0 +1,60 @@
+net rest current into each integrator node
+.include include/photodiode.spice
+.include include/bias_loop.spice
+.include include/bias_handshake.spice
+.include ../cells/core.spice
+.param iph=1e-11
+
+vpix vdd 0 {vdd}
+vbench vddb 0 {vdd}
+xbloop vddb 0 vrest vab vlimp vlimn bias_loop
+xbhand vddb 0 vrest vleak vtrip vrefr vpu bias_handshake
+vpdref pdref_src 0 0.3
+rpdref pdref_src vpdref 10k
+xper vddb 0 vpdref vpr vtrip vrest vpu req_row_n req_on_n req_off_n periphery
+
+* enabled and running, resets released
+ven en 0 {vdd}
+venn en_n 0 0
+vrun run 0 {vdd}
+vrunn run_n 0 0
+vrston rst_on 0 0
+vrstoff rst_off 0 0
+
+* both integrator nodes held 35 mV above vrest through ammeters
+eon on_force 0 vrest 0 1
+voff_on on_set on_force 0.035
+vam_on on_set int_on 0
+eoff off_force 0 vrest 0 1
+voff_off off_set off_force 0.035
+vam_off off_set int_off 0
+
+xco vdd 0 pd en en_n run run_n vpr vab vlimp vlimn vleak vrest rst_on rst_off int_on int_off core
+xpd pd 0 photodiode
+iph pd 0 {iph}
+
+.control
+set num_threads=1
+op
+set supply = "$&v(vdd)"
+let on_now = i(vam_on)*1e12
+let off_now = i(vam_off)*1e12
+set sink_on = "$&on_now"
+set sink_off = "$&off_now"
+alter vrun dc = 0
+alter vrunn dc = $supply
+op
+let leak_on_pa = i(vam_on)*1e12
+let leak_off_pa = i(vam_off)*1e12
+let sink_on_pa = $sink_on
+let sink_off_pa = $sink_off
+let ratio_on = sink_on_pa/leak_on_pa
+let ratio_off = sink_off_pa/leak_off_pa
+echo "leak_on_pa = $&leak_on_pa"
+echo "leak_off_pa = $&leak_off_pa"
+echo "sink_on_pa = $&sink_on_pa"
+echo "sink_off_pa = $&sink_off_pa"
+echo "sink_to_leak_on = $&ratio_on"
+echo "sink_to_leak_off = $&ratio_off"
+.endc
+.end
