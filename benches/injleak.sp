@@ -16,11 +16,20 @@ vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 
+* the bench photodiode alone at 0.3 V
+vpd2 pd2f 0 0.3
+vam2 pd2f pd2 0
+xpd2 pd2 0 photodiode
+
 .control
 set num_threads=1
 dc vpd 0.1 0.4 0.05
 let code0_leak_pa = vecmax(abs(i(vam)))*1e12
 echo "code0_leak_pa = $&code0_leak_pa"
+
+op
+let photodiode_fa = abs(i(vam2))*1e15
+echo "photodiode_fa = $&photodiode_fa"
 
 op
 set vs = "$&v(vdd)"

@@ -22,8 +22,8 @@ xmon14 DON AMP ON13 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=
 * light, and DON must stay high or mon conducts backwards out of fb.
 xlimp NTOP VLIMP VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the limit generator
 xbypass NTOP RUN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, small leak beside the limit
-xdiode DON DON NTOP VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to the copy
-xcopy NCOPY DON NTOP VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to the diode
+xdiode DON DON NTOP VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow and long, so the copy's floor at zero drive stays far under the leak
+xcopy NCOPY DON NTOP VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to the diode, same area as before for matching
 xswon INT_ON RUN_N NCOPY VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ pfet, an nfet gate at vdd tunnels tens of pA into int
 
 * level shift

@@ -1,7 +1,7 @@
 .subckt handshake VDD VSS INT VREST VTRIP VREFR RUN RUN_N ACK_ROW ACK_COL REQ_ROW_N REQ_COL_N RST
 
 * trip stage
-* The cascode, input stack and enable are copied in the periphery's VREST replica, so the trip sits n*UT*ln(8) above VREST.
+* The cascode, input stack and enable are copied in the periphery's VREST replica, so the trip sits n*UT*ln(4) above VREST.
 * The cascode keeps the input drains near VSS. Without it the top input device passes about 1.3 pA of gate current from the trip node into INT at fast_hot.
 xload trip VTRIP VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long for output resistance, same as the replica load
 xcascode trip VREST cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lower threshold than the inputs, so it passes eight times the rest current without starving them
@@ -18,6 +18,10 @@ xgate_trip request trip gate VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0
 xclear_trip request trip VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xclear_run request RUN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 crequest request VSS 0.5f $ wire estimate
+
+* The request lifts INT through a weak follower, so a slow INT ramp still ends in a full request
+* swing. The reset device is far stronger, so INT still returns to VREST and the request withdraws.
+xkick VDD request INT VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, a few uA at most against tens of uA in the reset device, off at rest
 
 * line pull-downs
 xrow REQ_ROW_N request VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shortest length has the lowest off current, tens of uA when on

@@ -5,7 +5,7 @@ xamplifier VPR VPDREF VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051
 xamplifier_load VPR VPR VDD VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the amplifier load
 
 * vrest replica
-* Eight copies of the trip stack share one copy of the trip load, so each carries an eighth of it.
+* Four copies of the trip stack share one copy of the trip load, so each carries a quarter of it.
 xrest_load VREST VTRIP VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip load
 xrest1_cascode VREST VREST rest1_cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip cascode
 xrest1_input1 rest1_cascode VREST rest1_input1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
@@ -31,30 +31,6 @@ xrest4_input2 rest4_input1 VREST rest4_input2 VSS sg13_lv_nmos w=0.3u l=0.13u ng
 xrest4_input3 rest4_input2 VREST rest4_input3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
 xrest4_input4 rest4_input3 VREST rest4_input4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
 xrest4_enable rest4_input4 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip enable
-xrest5_cascode VREST VREST rest5_cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip cascode
-xrest5_input1 rest5_cascode VREST rest5_input1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest5_input2 rest5_input1 VREST rest5_input2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest5_input3 rest5_input2 VREST rest5_input3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest5_input4 rest5_input3 VREST rest5_input4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest5_enable rest5_input4 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip enable
-xrest6_cascode VREST VREST rest6_cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip cascode
-xrest6_input1 rest6_cascode VREST rest6_input1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest6_input2 rest6_input1 VREST rest6_input2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest6_input3 rest6_input2 VREST rest6_input3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest6_input4 rest6_input3 VREST rest6_input4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest6_enable rest6_input4 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip enable
-xrest7_cascode VREST VREST rest7_cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip cascode
-xrest7_input1 rest7_cascode VREST rest7_input1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest7_input2 rest7_input1 VREST rest7_input2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest7_input3 rest7_input2 VREST rest7_input3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest7_input4 rest7_input3 VREST rest7_input4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest7_enable rest7_input4 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip enable
-xrest8_cascode VREST VREST rest8_cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip cascode
-xrest8_input1 rest8_cascode VREST rest8_input1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest8_input2 rest8_input1 VREST rest8_input2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest8_input3 rest8_input2 VREST rest8_input3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest8_input4 rest8_input3 VREST rest8_input4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip input
-xrest8_enable rest8_input4 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the trip enable
 xrest_cap VREST VSS cap_cmim w=26u l=26u $ 1 pF, so one reset of C_int by 100 mV moves VREST about 3 mV
 
 * request line pull-ups

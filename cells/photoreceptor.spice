@@ -4,7 +4,10 @@
 xheader VDDS EN_N VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, a few mV drop at 50 nA and little leak when off
 
 * log front end
-xmfb VDDS FB PD VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow for fb headroom, short because gate tunnelling from fb grows with area
+xmfb1 VDDS FB fb1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ short units keep the halo threshold, so fb sits high enough for the off branch at low light
+xmfb2 fb1 FB fb2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stack unit
+xmfb3 fb2 FB fb3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stack unit
+xmfb4 fb3 FB PD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stack unit, little gate area to tunnel out of fb
 
 * feedforward onto pd
 xcx FB PD cap_cmim w=10u l=10u $ 150 fF, about kappa times pd's load over one minus kappa, cancels the pd pole

@@ -1,4 +1,4 @@
-.subckt bias_handshake VDDB VSS VREST VLEAK VTRIP VREFR VPU params: ileak=1p itrip=16n irefr=400p ipu=100n
+.subckt bias_handshake VDDB VSS VREST VLEAK VTRIP VREFR VPU params: ileak=0.4p itrip=8n irefr=400p ipu=100n
 
 * Each bias line carries 1 pF, as an array's lines would. Without it the picoampere VLEAK node stops the transient with a timestep too small.
 

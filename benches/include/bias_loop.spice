@@ -1,4 +1,4 @@
-.subckt bias_loop VDDB VSS VREST VAB VLIMP VLIMN params: iab=200p ilim=30p
+.subckt bias_loop VDDB VSS VREST VAB VLIMP VLIMN params: iab=80p ilim=30p
 
 * The unit ratio of 196 in the level shift turns 200 pA into about 1 pA of standing current
 * in mon and moff. A 30 pA limit keeps 60 degrees of phase margin at 1 nA and 10 nA.

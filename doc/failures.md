@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry names the failure as it was seen in simulation, its cause and the fix. Figures are from the schematic at the typical corner unless another corner is named.
+
+## Photoreceptor and differentiator
+
+**Operating point of the closed loop does not converge.** A plain operating point of the photoreceptor with the differentiator failed at 10 nA and settled on a latched state at slow_cold. FB has no DC path but the two followers, whose standing current is about 1 pA, so the matrix is nearly singular. The block benches hold FB with a source that is set where its current is zero, found by a DC sweep downward from 0.95 V. Every whole-pixel bench starts from power-down instead: EN rises at 10 us and FB settles during the wake-up hold, where the follower current is not limited.
+
+**Phase margin of 33 degrees at 100 pA.** With a 30 pA follower limit the photodiode pole cost most of the margin. A cap_cmim of 150 fF from FB to PD cancels that pole and raises the margin to 86 degrees, and the capacitor on FB is cut to 350 fF so that the total stays 500 fF. Its cost is that PD falls to about -0.43 V in power-down under light and pulls FB with it.
+
+**Standing current of Mon and Moff varied between corners.** Devices of different lengths in the class-AB replica tracked poorly. Mon and Moff are now 14 series units of 0.15/0.5 um, and the level-shift follower and diode are 14 parallel units of the same device, so the ratio of 196 comes from identical units.
+
+**Gate tunnelling out of FB and into INT.** An nFET RUN switch with its gate at VDD tunnels 9 pA (typical) to 84 pA (fast_hot) into INT, and a 0.15/20 um feedback follower put a 2.8 pA imbalance on FB at 10 nA. The RUN switches are pFETs, DOFF is steered to VSS by a pFET, and the feedback follower is built from short units with little gate area.
+
+**OFF branch without headroom at low light.** With a long feedback follower FB sat at 0.308 V at 10 pA, below VREST (0.314 V), so Moff could not source into INT_OFF. The feedback follower is now four series units of 0.15/0.13 um, whose halo threshold lifts FB to about 0.48 V at 10 pA and 0.70 V at 10 nA.
+
+**OFF switch choked the limit current.** A 0.15/0.5 um pFET switch whose source sat near 0.28 V passed only about 30 pA. The OFF path is now Moff, a 1/0.13 um switch and the limiter, in that order.
+
+## Integrator, handshake and wake-up hold
+
+**VREST near VSS.** A single long input device put VREST at about 0.1 V at typical and 0.01 to 0.03 V at fast_hot, because long sg13_lv nFETs have the lower threshold. The trip input is a stack of four 0.3/0.13 um devices, which gives 0.314, 0.424 and 0.192 V at typical, slow_cold and fast_hot.
+
+**Gate current from the trip node into INT.** At fast_hot the top input device passed 1.27 pA from the trip node into INT, which cut the net leak to 0.6 pA. A cascode biased by VREST now keeps the input drains near VSS.
+
+**Request never withdrawn at slow_cold.** RST charged through two series nFETs stopped near 0.65 V, which left the reset device off against VREST at 0.42 V. RST is now charged by a pFET driven from a NAND of the two acknowledges, and C_refr is 12 fF.
+
+**Wake-up timer drew 1.3 uA after the hold.** At fast_hot the timer pull-up fought the timer sink, and the first inverter stayed near its threshold. One nFET now shorts 15 of the 16 sink units once RUN rises, and the pull-up is 0.15/2 um.
+
+**Timestep too small at the RUN edge.** Whole-pixel runs stopped when RUN rose at the end of the wake-up hold. The charge tolerance (default 10 fC) was about the whole charge of the bias nodes. The spice options now hold chgtol=1e-16 and rshunt=1e14, which puts 10 fA per volt on each node.
+
+## Whole pixel
+
+**No event on a 30% step at 10 nA.** The first assembly had an effective gain of about 5 from FB to INT and a trip of 81 mV, so INT peaked 70 mV above VREST and never tripped. The charge reaches INT over a few hundred microseconds, and the leak takes its share meanwhile. The trip is now set by N = 4 (54 mV at typical) with the trip bench current halved to 8 nA, so that VREST is unchanged. Both signs now fire at 10 nA.
+
+**Injector leaks 1.9 pA into PD at fast_hot.** The isolation pFET with its gate at VDD tunnels through its gate into PD, against a 0.5 pA budget (0.34 pA at typical). At slow_cold the same device, with V_SG equal to V_PD, limits code 7 and the code error reaches 56%. Neither is fixed yet.
