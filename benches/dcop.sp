@@ -44,6 +44,7 @@ vhold fb 0 0.4
 
 .control
 set num_threads=1
+save all @n.xdf.xmon1.nsg13_lv_nmos[ids] @n.xdf.xmoff1.nsg13_lv_pmos[ids]
 let worst_pd = 0
 foreach light 10p 100p 1n 10n
   alter iph dc=$light
@@ -54,8 +55,8 @@ foreach light 10p 100p 1n 10n
   let high = fb_coarse + 3m
   dc vhold $&low $&high 20u
   meas dc fb_fine when i(vhold)=0 cross=1
-  alter vhold dc=$&fb_fine
-  op
+  * a one-point sweep continues from the fine sweep, where a fresh operating point can fail
+  dc vhold $&fb_fine $&fb_fine 1m
 
   let residual = abs(i(vhold))*1e12
   let pd_error = abs(v(pd) - 0.3)*1e3

@@ -5,21 +5,21 @@ whole pixel answered by the handshake receiver, square-wave light
 .param iph=1e-10
 xrx vddb 0 clk rst_n req_row_n req_on_n req_off_n ack_row ack_on ack_off receiver_link
 
-* 100 kHz receiver clock and its reset. A handshake takes about 60 us at this rate, far inside
-* the 1 ms between light edges, and the run takes a tenth of the time that 1 MHz needs.
-vclk clk 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
-vrst rst_n 0 pwl(0 0 20u 0 20.01u {vdd})
+* 50 kHz receiver clock and its reset. A handshake takes about 200 us at this rate, inside the
+* 1 ms between light edges, and every clock edge costs the whole pixel's simulation a few steps.
+vclk clk 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
+vrst rst_n 0 pwl(0 0 40u 0 40.01u {vdd})
 
-* 100 pA to 200 pA and back, edges every millisecond from 1.5 ms
+* 100 pA to 200 pA and back, five edges one millisecond apart from 1.5 ms
 vlight light 0 pwl(0 {iph} 1.5m {iph} 1.501m {2*iph} 2.5m {2*iph} 2.501m {iph} 3.5m {iph} 3.501m {2*iph}
-+ 4.5m {2*iph} 4.501m {iph} 5.5m {iph} 5.501m {2*iph} 6.5m {2*iph} 6.501m {iph})
++ 4.5m {2*iph} 4.501m {iph} 5.5m {iph} 5.501m {2*iph})
 vshot shot 0 1
 ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
 vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u 7.5m
+.tran 5u 6.5m
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n) v(ack_on) v(ack_off)

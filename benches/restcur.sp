@@ -13,11 +13,11 @@ vpdref pdref_src 0 0.3
 rpdref pdref_src vpdref 10k
 xper vddb 0 vpdref vpr vtrip vrest vpu req_row_n req_on_n req_off_n periphery
 
-* enabled and running, resets released
+* enabled, differentiator outputs steered off INT until 300 us, resets released
 ven en 0 {vdd}
 venn en_n 0 0
-vrun run 0 {vdd}
-vrunn run_n 0 0
+vrun run 0 pwl(0 0 300u 0 301u {vdd})
+vrunn run_n 0 pwl(0 {vdd} 300u {vdd} 301u 0)
 vrston rst_on 0 0
 vrstoff rst_off 0 0
 
@@ -33,28 +33,26 @@ xco vdd 0 pd en en_n run run_n vpr vab vlimp vlimn vleak vrest rst_on rst_off in
 xpd pd 0 photodiode
 iph pd 0 {iph}
 
+.tran 5u 2m
 .control
 set num_threads=1
-op
-set supply = "$&v(vdd)"
-let on_now = i(vam_on)*1e12
-let off_now = i(vam_off)*1e12
-set sink_on = "$&on_now"
-set sink_off = "$&off_now"
-alter vrun dc = 0
-alter vrunn dc = $supply
-op
-let leak_on_pa = i(vam_on)*1e12
-let leak_off_pa = i(vam_off)*1e12
-let sink_on_pa = $sink_on
-let sink_off_pa = $sink_off
-let ratio_on = sink_on_pa/leak_on_pa
-let ratio_off = sink_off_pa/leak_off_pa
+save i(vam_on) i(vam_off)
+run
+meas tran leak_on avg i(vam_on) from=200u to=290u
+meas tran leak_off avg i(vam_off) from=200u to=290u
+meas tran sink_on avg i(vam_on) from=1.5m to=2m
+meas tran sink_off avg i(vam_off) from=1.5m to=2m
+let leak_on_pa = leak_on*1e12
+let leak_off_pa = leak_off*1e12
+let sink_on_pa = sink_on*1e12
+let sink_off_pa = sink_off*1e12
+let sink_to_leak_on = sink_on/leak_on
+let sink_to_leak_off = sink_off/leak_off
 echo "leak_on_pa = $&leak_on_pa"
 echo "leak_off_pa = $&leak_off_pa"
 echo "sink_on_pa = $&sink_on_pa"
 echo "sink_off_pa = $&sink_off_pa"
-echo "sink_to_leak_on = $&ratio_on"
-echo "sink_to_leak_off = $&ratio_off"
+echo "sink_to_leak_on = $&sink_to_leak_on"
+echo "sink_to_leak_off = $&sink_to_leak_off"
 .endc
 .end

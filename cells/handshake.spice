@@ -17,11 +17,12 @@ xgate_run gate RUN_N VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051
 xgate_trip request trip gate VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as its series partner
 xclear_trip request trip VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xclear_run request RUN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-crequest request VSS 0.5f $ wire estimate
+crequest request VSS 5f $ wire estimate with the pull-down gates; a smaller node left the kick edge too fast for the solver
 
-* The request lifts INT through a weak follower, so a slow INT ramp still ends in a full request
-* swing. The reset device is far stronger, so INT still returns to VREST and the request withdraws.
-xkick VDD request INT VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, a few uA at most against tens of uA in the reset device, off at rest
+* The request kicks INT upward through a small capacitor, so a slow INT ramp still ends in a full
+* request swing. A follower in its place kept pushing charge through the reset into VREST while a
+* slow receiver answered. INT is clamped by the reset before the request falls again.
+xkick request INT cap_cmim w=1.2u l=1.2u $ about 2 fF, a kick of about 70 mV on INT
 
 * line pull-downs
 xrow REQ_ROW_N request VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shortest length has the lowest off current, tens of uA when on

@@ -1,7 +1,9 @@
 .subckt receiver_link VDDB VSS CLK RST_N REQ_ROW_N REQ_ON_N REQ_OFF_N ACK_ROW ACK_ON ACK_OFF
 
 * input buffers
-xclk clk_buf CLK VDDB VSS sg13g2_buf_1
+* The clock feeds only the logic, so it enters the bridge without a cell. A cell on it tripled
+* the run time of the whole-pixel bench.
+vclk_wire clk_buf CLK 0
 xrst rst_buf RST_N VDDB VSS sg13g2_buf_1
 xrow row_buf REQ_ROW_N VDDB VSS sg13g2_buf_1
 xon on_buf REQ_ON_N VDDB VSS sg13g2_buf_1

@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan of the pixel was reviewed before design by reviewers who had no part in it and who worked
+concrete cases through it by hand. Each finding below gives the failing case, its severity, the fix
+that was taken into the plan or the reason for none, and the bench or run that covers it. The
+figures come from the schematic (``signoff sim signoff/mosaicpixel.toml BENCH --corner CORNER``)
+at the corner named, unless the row says otherwise. A figure marked *open* misses its budget and
+stands in ``signoff/pending`` or in the pending rows of the project.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench and figure
+   * - DR1
+     - At fast_hot and 10 pA the injector's nFET sinks at V_GS = 0 leak tens to hundreds of pA into
+       PD with code 0, so a 30% step shrinks to a few percent of contrast.
+     - blocking
+     - The sinks reach PD through a pFET isolation device whose gate is at VDD for code 0 or EN low.
+     - ``injleak``: PD swept from 0.1 to 0.4 V with code 0 and the photodiode model. Typical
+       @INJ_TYP@. Fast_hot @INJ_FAST@ (*open*: gate tunnelling of the isolation device).
+   * - DR2
+     - The default gmin of 1 pS beside each junction diode puts 0.5 to 0.9 pA into PD.
+     - major
+     - gmin = 1e-15 in the configuration's spice options.
+     - ``injleak`` includes the photodiode model under the same options.
+   * - DR3
+     - At fast_hot an nFET mirror output at V_GS = 0 passes 57 to 285 pA into INT_OFF against a leak
+       of a few pA, so OFF events stream under constant light.
+     - blocking
+     - No nFET mirror in the picoampere path. The OFF current goes from Moff straight into INT_OFF,
+       the ON copy is a long pFET mirror, and the leak is a pFET generated from one bench current.
+     - ``restcur``: net current into each INT held 35 mV above VREST, against its leak alone.
+       @RESTCUR@. ``leak``: leak at INT = VREST + 35 mV @LEAK@.
+   * - DR4
+     - At fast_hot and 10 pA PD and FB sit too low for the OFF branch, and at slow_cold and 10 nA
+       AMP must reach above VDD - 0.1 V.
+     - blocking
+     - PD is held at 0.3 V by a replica of the amplifier in the periphery (VPR).
+     - ``dcop``: PD, FB, AMP and the follower currents from 10 pA to 10 nA. @DCOP@
+   * - DR5
+     - At slow_cold and 10 pA the charge lost below the leak, on mirror nodes and to the request
+       lines takes the threshold to 31 to 37%.
+     - blocking
+     - Loss term in the threshold equation, standing current set by a bench current, INT isolated
+       from the lines by a trip stage.
+     - ``loopstep``: charge reaching each INT as a fraction of C times the FB step. @LOOPSTEP@ The
+       threshold bisection is not built yet.
+   * - DR6
+     - At 10 nA the PD and AMP poles form a pair with a Q of about 2.7, so the loop rings by about 55%.
+     - blocking
+     - A current limit on the followers makes FB the dominant pole, and a 150 fF capacitor from FB to
+       PD cancels the PD pole.
+     - ``loopgain``: phase margin with the followers carrying their limit current. @LOOPGAIN@
+       ``ringing``: @RINGING@
+   * - DR7
+     - Request transistors that rest at a fraction of the pull-up current assert REQ_ROW_N at rest on a
+       wired line, and a resting pixel shifts the other channel's trip.
+     - major
+     - A trip stage per channel, referenced to the VREST replica, drives pull-downs that are fully off
+       at rest.
+     - ``trip``: REQ_ROW_N and REQ_COL_N trip @TRIP@. ``reqline``: 32 resting pull-downs @REQLINE@.
+   * - DR8
+     - Mirrors small enough not to strand charge spread the gain by 13 to 26% per channel, so all 20
+       samples fire with about 1% probability.
+     - blocking
+     - Gain spread and stranded charge are budgeted together, the OFF copy has no mirror at all, and
+       matched devices are separate instances.
+     - ``mismatch``: 20 samples at 100 pA. @MISMATCH@
+   * - DR9
+     - Recharging FB at wake-up dumps its charge through the held reset into VREST, so both channels
+       request. An EN-low operating point leaves the start of a run arbitrary.
+     - major
+     - FB keeps its charge in power-down, the differentiator outputs are steered off INT during the
+       hold, RST is held at VDD, VREST carries 1 pF. Every whole-pixel bench starts from power-down
+       and settles through the hold.
+     - ``wakeup``: @WAKEUP@ ``hold``: hold time @HOLD@. FB drift in power-down at fast_hot was
+       measured by hand at 14 to 50 mV in 10 ms (*open*, budget 10 mV).
+   * - DR10
+     - At 70 C the bias diodes and the acknowledge cells alone draw more than 20 nA from a shared VDD.
+     - major
+     - The pixel has a supply of its own, and the bench parts sit on a second one.
+     - ``powerdown`` prints the pixel's and the bench's current apart. @POWERDOWN@
+   * - DR11
+     - Shot noise of 0.3 mV rms on PD swamps a 20% overshoot limit of about 1.4 mV.
+     - minor
+     - The ringing and wakeup benches run without the shot-noise source.
+     - The ``ringing`` and ``wakeup`` decks include no noise.
+   * - DR12
+     - The self-test's first step from the dark overshoots every threshold, and a repeated code 7
+       counts as a step of 0%.
+     - minor
+     - Code 1 is a settle-only hold and the repeated 7 is a hold.
+     - Not built yet: the sequencer and the self-test bench stand in the pending list.
+   * - DR13
+     - A row request can withdraw, as the leak lowers INT, before any column request.
+     - minor
+     - The receiver returns to idle when the row request withdraws without a column request.
+     - ``rtl-test`` (Icarus) has a withdrawn-row case, and the ``receiver`` bench ends with one.
+       @RECEIVER@
+   * - DR14
+     - The threshold bisections and the self-test's 1 MHz clock dominate the CI time.
+     - minor
+     - Bisections are limited to 6 steps, the self-test window to a few milliseconds.
+     - The time of each bench in CI is in the README's table.
+   * - DR15
+     - The kit's dantenna leaks 19 to 141 pA at 0.3 V through its breakdown fit, so the 10 pA benches
+       run at 30 to 150 pA.
+     - blocking
+     - The bench photodiode is a junction diode built from the dantenna's area parameters alone.
+     - ``injleak``: the bench photodiode alone at 0.3 V draws @PHOTODIODE@.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench and figure
+   * - SR1
+     - Wake-up is fast only when FB kept its charge. With C empty, after 100 ms off, or after the light
+       fell from 10 nA to 100 pA while off, FB must move up to 155 mV, which the follower limit makes
+       slower than the hold, so events follow the hold.
+     - major
+     - The follower limits are bypassed while RUN is low, so FB settles at full follower current
+       during the hold. Every whole-pixel bench now starts with C empty and settles through the hold.
+     - The start of every whole-pixel bench is the empty-C case. @SR1@ The wakeup cases for 100 ms
+       off and for light changed while off are not built yet and stand in the pending list.
+   * - SR2
+     - Every binding row is judged on the schematic. A few fF of layout on INT lowers G by 14% and
+       lifts the threshold at slow_cold and 10 pA above 30%, unseen.
+     - major
+     - The core is drawn, extracted and judged in a configuration of kind analog, with every binding
+       row run on the extracted core.
+     - Not built yet: the layout is the next step, and the drawn core and its rows stand in the
+       pending list.
+   * - SR3
+     - ready_us can end while both integrators are still held in reset and the request pull-downs are
+       disabled, so a step soon after the hold is lost.
+     - major
+     - ready_us ends only when FB is within 2 mV of its final value, RUN is high and both reset nodes
+       are below VREST. A 30% step 500 us after enable must give an event of its sign.
+     - ``wakeup`` reports fb_settle_us, run_us and reset_us beside ready_us. @SR3@
