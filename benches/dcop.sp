@@ -45,7 +45,7 @@ vhold fb 0 0.4
 .control
 set num_threads=1
 save all @n.xdf.xmon1.nsg13_lv_nmos[ids] @n.xdf.xmoff1.nsg13_lv_pmos[ids]
-let worst_pd = 0
+set worst_pd = 0
 foreach light 10p 100p 1n 10n
   alter iph dc=$light
 
@@ -55,33 +55,39 @@ foreach light 10p 100p 1n 10n
   let high = fb_coarse + 3m
   dc vhold $&low $&high 20u
   meas dc fb_fine when i(vhold)=0 cross=1
-  * a one-point sweep continues from the fine sweep, where a fresh operating point can fail
-  dc vhold $&fb_fine $&fb_fine 1m
 
-  let residual = abs(i(vhold))*1e12
-  let pd_error = abs(v(pd) - 0.3)*1e3
-  if pd_error > worst_pd
-    let worst_pd = pd_error
-  end
-  let ion = @n.xdf.xmon1.nsg13_lv_nmos[ids]*1e12
-  let ioff = @n.xdf.xmoff1.nsg13_lv_pmos[ids]*1e12
-  let out_on = i(von)*1e12
-  let out_off = i(voff)*1e12
-  let headroom = (v(fb) - v(vrest) - 35m)*1e3
-  let headroom_replica = (v(fb) - v(vrest_replica) - 35m)*1e3
-  echo "pd_$light = $&v(pd)"
-  echo "fb_$light = $&v(fb)"
-  echo "amp_$light = $&v(amp)"
-  echo "goff_$light = $&v(xdf.goff)"
+  * values where the holding source carries nothing, read off the fine sweep; an operating point
+  * at that very point can fail, because the loop is singular there
+  meas dc pd_x find v(pd) when i(vhold)=0 cross=1
+  meas dc amp_x find v(amp) when i(vhold)=0 cross=1
+  meas dc goff_x find v(xdf.goff) when i(vhold)=0 cross=1
+  meas dc ion_x find @n.xdf.xmon1.nsg13_lv_nmos[ids] when i(vhold)=0 cross=1
+  meas dc ioff_x find @n.xdf.xmoff1.nsg13_lv_pmos[ids] when i(vhold)=0 cross=1
+  meas dc on_x find i(von) when i(vhold)=0 cross=1
+  meas dc off_x find i(voff) when i(vhold)=0 cross=1
+  meas dc rest_x find v(vrest) when i(vhold)=0 cross=1
+  meas dc replica_x find v(vrest_replica) when i(vhold)=0 cross=1
+  let pd_error = abs(pd_x - 0.3)*1e3
+  let larger = max(pd_error, $worst_pd)
+  set worst_pd = "$&larger"
+  let ion = ion_x*1e12
+  let ioff = ioff_x*1e12
+  let out_on = on_x*1e12
+  let out_off = off_x*1e12
+  let headroom = (fb_fine - rest_x - 35m)*1e3
+  let headroom_replica = (fb_fine - replica_x - 35m)*1e3
+  echo "pd_$light = $&pd_x"
+  echo "fb_$light = $&fb_fine"
+  echo "amp_$light = $&amp_x"
+  echo "goff_$light = $&goff_x"
   echo "ion_$light = $&ion"
   echo "ioff_$light = $&ioff"
   echo "int_on_$light = $&out_on"
   echo "int_off_$light = $&out_off"
   echo "off_headroom_$light = $&headroom"
   echo "off_headroom_replica_$light = $&headroom_replica"
-  echo "residual_$light = $&residual"
 end
-echo "vrest_replica = $&v(vrest_replica)"
-echo "pd_error_mv = $&worst_pd"
+let pd_error_mv = $worst_pd
+echo "pd_error_mv = $&pd_error_mv"
 .endc
 .end
