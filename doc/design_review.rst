@@ -26,7 +26,7 @@ First review
      - blocking
      - The sinks reach PD through a pFET isolation device whose gate is at VDD for code 0 or EN low.
      - ``injleak``: PD swept from 0.1 to 0.4 V with code 0 and the photodiode model. Typical
-       @INJ_TYP@. Fast_hot @INJ_FAST@ (*open*: gate tunnelling of the isolation device).
+       0.33 pA at most.. Fast_hot 1.90 pA (*open*: gate tunnelling of the isolation device).
    * - DR2
      - The default gmin of 1 pS beside each junction diode puts 0.5 to 0.9 pA into PD.
      - major
@@ -39,42 +39,42 @@ First review
      - No nFET mirror in the picoampere path. The OFF current goes from Moff straight into INT_OFF,
        the ON copy is a long pFET mirror, and the leak is a pFET generated from one bench current.
      - ``restcur``: net current into each INT held 35 mV above VREST, against its leak alone.
-       @RESTCUR@. ``leak``: leak at INT = VREST + 35 mV @LEAK@.
+       At typical and 10 pA the differentiator sources 0.68 pA net into INT_ON, where a net sink of half to twice the leak is required (*open*: the ON copy carries about twice the standing current of Mon). INT_OFF sinks 1.50 pA against a leak of 0.82 pA, a ratio of 1.83. ``leak``: leak at INT = VREST + 35 mV is 1.40, 1.79 and 0.86 pA at typical, slow_cold and fast_hot with the bench current of 0.4 pA, within a factor of 2 of typical.
    * - DR4
      - At fast_hot and 10 pA PD and FB sit too low for the OFF branch, and at slow_cold and 10 nA
        AMP must reach above VDD - 0.1 V.
      - blocking
      - PD is held at 0.3 V by a replica of the amplifier in the periphery (VPR).
-     - ``dcop``: PD, FB, AMP and the follower currents from 10 pA to 10 nA. @DCOP@
+     - ``dcop``: PD, FB, AMP and the follower currents from 10 pA to 10 nA. At typical PD stays within 3.8 mV of 0.3 V from 10 pA to 10 nA, FB runs from 0.475 to 0.703 V, AMP from 0.530 to 0.794 V, and Mon and Moff carry 0.9 to 1.2 pA and 0.6 to 0.7 pA. Slow_cold and fast_hot were run only on the first feedback follower, where AMP reached 1.022 V at slow_cold and 10 nA and PD was 44 mV off at fast_hot (*open*).
    * - DR5
      - At slow_cold and 10 pA the charge lost below the leak, on mirror nodes and to the request
        lines takes the threshold to 31 to 37%.
      - blocking
      - Loss term in the threshold equation, standing current set by a bench current, INT isolated
        from the lines by a trip stage.
-     - ``loopstep``: charge reaching each INT as a fraction of C times the FB step. @LOOPSTEP@ The
+     - ``loopstep``: charge reaching each INT as a fraction of C times the FB step. At typical and 10 pA FB moves by 7.4 and -9.9 mV for +30% and -30%, and 38% (ON) and 17% (OFF) of C times that step is held on C_int above the leak. At 10 nA the steps are 9.1 and -12.4 mV and the held fractions 74% and 43%. The
        threshold bisection is not built yet.
    * - DR6
      - At 10 nA the PD and AMP poles form a pair with a Q of about 2.7, so the loop rings by about 55%.
      - blocking
      - A current limit on the followers makes FB the dominant pole, and a 150 fF capacitor from FB to
        PD cancels the PD pole.
-     - ``loopgain``: phase margin with the followers carrying their limit current. @LOOPGAIN@
-       ``ringing``: @RINGING@
+     - ``loopgain``: phase margin with the followers carrying their limit current. At typical the ON side has 84.6, 78.4 and 81.5 degrees and the OFF side 61.1, 51.6 and 52.6 degrees at 100 pA, 1 nA and 10 nA. The OFF side misses 60 degrees at 1 nA and 10 nA (*open*).
+       ``ringing``: at typical and 10 nA the overshoot of PD is 0.0008% (+30%) and 0.0003% (-30%), with no event of the wrong sign.
    * - DR7
      - Request transistors that rest at a fraction of the pull-up current assert REQ_ROW_N at rest on a
        wired line, and a resting pixel shifts the other channel's trip.
      - major
      - A trip stage per channel, referenced to the VREST replica, drives pull-downs that are fully off
        at rest.
-     - ``trip``: REQ_ROW_N and REQ_COL_N trip @TRIP@. ``reqline``: 32 resting pull-downs @REQLINE@.
+     - ``trip``: REQ_ROW_N and REQ_COL_N trip within 1.5 mV of each other at typical (104.1 and 105.6 mV above VREST when the lines cross half the supply, a level that includes the request kick). ``reqline``: 32 resting pull-downs hold the line at 0.99994 VDD at typical and 0.99657 VDD at fast_hot.
    * - DR8
      - Mirrors small enough not to strand charge spread the gain by 13 to 26% per channel, so all 20
        samples fire with about 1% probability.
      - blocking
      - Gain spread and stranded charge are budgeted together, the OFF copy has no mirror at all, and
        matched devices are separate instances.
-     - ``mismatch``: 20 samples at 100 pA. @MISMATCH@
+     - ``mismatch``: 20 samples at 100 pA. At typical every measured sample fires on both 40% steps (fewest 2 ON and 1 OFF events), but 6 of 19 measured samples also fire under constant light, where INT rises up to 126 mV above VREST against a trip of about 54 mV (*open*). One sample stopped with timestep too small.
    * - DR9
      - Recharging FB at wake-up dumps its charge through the held reset into VREST, so both channels
        request. An EN-low operating point leaves the start of a run arbitrary.
@@ -82,13 +82,13 @@ First review
      - FB keeps its charge in power-down, the differentiator outputs are steered off INT during the
        hold, RST is held at VDD, VREST carries 1 pF. Every whole-pixel bench starts from power-down
        and settles through the hold.
-     - ``wakeup``: @WAKEUP@ ``hold``: hold time @HOLD@. FB drift in power-down at fast_hot was
+     - ``wakeup``: at typical and 100 pA ready_us is 247 us (FB within 2 mV at 244 us, RUN high at 220 us, both resets released at 247 us), with no event from EN falling to the end of the run. ``hold``: hold time 210 us at typical, with RST held at VDD throughout. FB drift in power-down at fast_hot was
        measured by hand at 14 to 50 mV in 10 ms (*open*, budget 10 mV).
    * - DR10
      - At 70 C the bias diodes and the acknowledge cells alone draw more than 20 nA from a shared VDD.
      - major
      - The pixel has a supply of its own, and the bench parts sit on a second one.
-     - ``powerdown`` prints the pixel's and the bench's current apart. @POWERDOWN@
+     - ``powerdown`` prints the pixel's and the bench's current apart. At 70 C on typical process the pixel draws 1.2 to 2.1 nA in power-down, dark and at 10 nA, while the bench parts draw 183 to 187 nA from their own supply.
    * - DR11
      - Shot noise of 0.3 mV rms on PD swamps a 20% overshoot limit of about 1.4 mV.
      - minor
@@ -105,7 +105,7 @@ First review
      - minor
      - The receiver returns to idle when the row request withdraws without a column request.
      - ``rtl-test`` (Icarus) has a withdrawn-row case, and the ``receiver`` bench ends with one.
-       @RECEIVER@
+       The testbench ends with 462 passed, 0 failed, and the bench completes one ON and one OFF handshake.
    * - DR14
      - The threshold bisections and the self-test's 1 MHz clock dominate the CI time.
      - minor
@@ -116,7 +116,7 @@ First review
        run at 30 to 150 pA.
      - blocking
      - The bench photodiode is a junction diode built from the dantenna's area parameters alone.
-     - ``injleak``: the bench photodiode alone at 0.3 V draws @PHOTODIODE@.
+     - ``injleak``: the bench photodiode alone at 0.3 V draws 35 fA at fast_hot, of which 30 fA flows through the 1e13 ohm shunt that the spice options put on every node.
 
 Second review
 -------------
@@ -137,7 +137,7 @@ Second review
      - major
      - The follower limits are bypassed while RUN is low, so FB settles at full follower current
        during the hold. Every whole-pixel bench now starts with C empty and settles through the hold.
-     - The start of every whole-pixel bench is the empty-C case. @SR1@ The wakeup cases for 100 ms
+     - The start of every whole-pixel bench is the empty-C case. At typical and 100 pA a 30% step 500 us after the first enable fires 3 ON events (+30%) and 1 OFF event (-30%) with none of the wrong sign (rows wake_step_detect and wake_step_no_wrong_sign of the project). The wakeup cases for 100 ms
        off and for light changed while off are not built yet and stand in the pending list.
    * - SR2
      - Every binding row is judged on the schematic. A few fF of layout on INT lowers G by 14% and
@@ -153,4 +153,4 @@ Second review
      - major
      - ready_us ends only when FB is within 2 mV of its final value, RUN is high and both reset nodes
        are below VREST. A 30% step 500 us after enable must give an event of its sign.
-     - ``wakeup`` reports fb_settle_us, run_us and reset_us beside ready_us. @SR3@
+     - ``wakeup`` reports fb_settle_us, run_us and reset_us beside ready_us. The project rows wake_step_detect and wake_step_no_wrong_sign put a 30% step 500 us after enable and are met at typical. Slow_cold is not measured yet.

@@ -39,3 +39,9 @@ Each entry names the failure as it was seen in simulation, its cause and the fix
 **Timestep too small on the request edge.** With the kick follower on INT, whole-pixel runs at 70 C stopped with 'timestep too small' during an event, while runs without the kick, with a smaller time step or with more charge on the request node went through. The request node now carries a 5 fF wire estimate, which also stands for the gates of the pull-downs and the kick follower.
 
 **Requests at 10 pA never reached a logic low.** INT climbs so slowly at 10 pA that the trip stage crossed its threshold over about 150 us. The request pull-downs turned on gradually, the acknowledge answered at half swing, and the reset ended the cycle before REQ_ON_N fell below 0.3 VDD. A weak nFET follower from VDD to INT, gated by the request, now lifts INT once the trip starts, so every request swings fully. A first version, a 2 fF capacitor from the request to INT, gave 'timestep too small' in ngspice at every event and was replaced.
+
+**Constant-light events in a fifth of the mismatch samples.** At typical, 6 of 19 measured samples fire under constant light at 100 pA, with INT rising up to 126 mV above VREST. The ON copy carries about twice the standing current of Mon, so at rest it sources about 0.7 pA net into INT_ON against a leak of about 1.4 pA, and mismatch of the copy and the leak takes some samples over the trip. Not fixed yet.
+
+**Timestep too small at the corners.** At slow_cold most whole-pixel runs stop at the end of the wake-up hold (190 to 250 us), and several operating points fail outright. At typical one wake-up run stopped 0.5 ms after enable. Option changes (chgtol, abstol, reltol) only moved the failure. The regenerative edges of the hold timer's latch and of the request kick are the suspects. Not fixed yet.
+
+**The pixel fires continuously at fast_hot.** At fast_hot every bench sees 4 to 9 events per millisecond of both signs under constant light. The zero-input currents into INT exceed the leak, as the loop cells showed before assembly (15 to 18 pA into INT_ON). Not fixed yet.
