@@ -17,7 +17,7 @@ xgate_run gate RUN_N VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051
 xgate_trip request trip gate VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as its series partner
 xclear_trip request trip VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xclear_run request RUN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-crequest request VSS 5f $ wire estimate with the pull-down gates; a smaller node left the kick edge too fast for the solver
+crequest request VSS 5f $ wire estimate raised above the pull-down gates so that ngspice resolves the kick edge
 
 * The request kicks INT upward through a small capacitor, so a slow INT ramp still ends in a full
 * request swing. A follower in its place kept pushing charge through the reset into VREST while a

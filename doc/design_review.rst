@@ -154,3 +154,76 @@ Second review
      - ready_us ends only when FB is within 2 mV of its final value, RUN is high and both reset nodes
        are below VREST. A 30% step 500 us after enable must give an event of its sign.
      - ``wakeup`` reports fb_settle_us, run_us and reset_us beside ready_us. The project rows wake_step_detect and wake_step_no_wrong_sign put a 30% step 500 us after enable and are met at typical. Slow_cold is not measured yet.
+
+Review of the first cut
+-----------------------
+
+The departures of the first cut from the plan (listed in the design failures) were reviewed by a
+reviewer who had no part in them, by reading the cells and the run logs and by hand calculation.
+Only A9 is fixed. Every other finding stands in the pending list, A3 as the phase-margin item, A4
+under the row mismatch_quiet and A6 as the FB drift item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench and figure
+   * - A1
+     - rshunt = 1e13 puts 0.1 pA per volt on each of the 13 inner nodes of each follower stack, 0.65
+       to 0.94 pA in all. The ON mirror copies it into INT_ON and the OFF stack loses it.
+     - blocking
+     - Remove the shunt or raise it to 1e16 ohm, and reach the power-down operating point another way.
+     - ``dcop``: 1.93 to 2.51 pA into INT_ON against 0.92 to 1.21 pA in Mon at typical, and
+       -0.06 pA into INT_OFF against 0.60 to 0.71 pA in Moff.
+   * - A2
+     - The lifted FB raises AMP by the same amount, so at slow_cold and 10 nA AMP rests near 1.03 V and
+       a +30% step drives it past the 1.08 V supply, while the OFF branch at 10 pA needs the lift.
+     - blocking
+     - Lower VREST at slow_cold or Mon's V_GS, then choose the lift of FB.
+     - ``dcop`` and ``loopstep`` at slow_cold, not yet run on the present cells.
+   * - A3
+     - The level shift puts two poles near 40 kHz on the OFF path only, against an OFF crossover of 22 to
+       30 kHz, and the OFF limiter passes 90 pA with INT_OFF at VREST.
+     - major
+     - Less gate on GOFF or a separately biased buffer, and an OFF limit independent of INT_OFF.
+     - ``loopgain``: OFF margin 51.6 and 52.6 degrees at 1 nA and 10 nA, typical.
+   * - A4
+     - With N = 4 the trip lies 11 mV above INT_ON's rest level at 100 pA, under one sigma of the trip
+       offset (about 13 mV), so about a fifth of the samples fire under constant light.
+     - blocking
+     - Return to N = 8 and raise the held charge, or a larger trip stack and a rest level near VREST.
+     - ``mismatch``: 6 of 19 measured samples fire under constant light.
+   * - A5
+     - The hold (210 us at typical, 125 us at fast_hot) ends before FB settles (244 to 247 us at
+       typical), so the last millivolts of FB reach the integrators and fire an event.
+     - blocking
+     - A hold with its own bias and at least 1.3 times the slowest FB settling, or a hold that ends when
+       FB has settled.
+     - ``wakeup``: one ON event and ready_us of 544 us at typical.
+   * - A6
+     - In power-down under light PD falls to about -0.41 V and drags FB by about 0.21 V through the 150 fF
+       capacitor, so FB drift in power-down is not the right measure.
+     - minor
+     - State the budget as FB error at RUN, and shield the capacitor with VSS.
+     - Not built yet: the FB drift bench.
+   * - A7
+     - The kick capacitor is not counted in C_int (G falls by 7%), and a reset from the kicked level moves
+       VREST by 4.55 mV at typical and an estimated 5.2 mV at fast_hot, against 5 mV.
+     - minor
+     - More capacitance on VREST, the kick counted in C_int, INT on the top plate.
+     - ``trip``: vrest_kick_mv 4.55 at typical.
+   * - A8
+     - The loop block benches hold VREST at 0.2 V, while the replica gives 0.19 to 0.42 V, so they
+       overstate the OFF headroom at slow_cold.
+     - minor
+     - Feed VREST from the replica in ``loopgain`` and ``loopstep``.
+     - Not yet changed.
+   * - A9
+     - The design failures and a bias comment contradicted the cells.
+     - minor
+     - Corrected.
+     - The text of the design failures and of the loop bias include.

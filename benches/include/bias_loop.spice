@@ -1,7 +1,8 @@
 .subckt bias_loop VDDB VSS VREST VAB VLIMP VLIMN params: iab=80p ilim=30p
 
-* The unit ratio of 196 in the level shift turns 200 pA into about 1 pA of standing current
-* in mon and moff. A 30 pA limit keeps 60 degrees of phase margin at 1 nA and 10 nA.
+* The unit ratio of 196 in the level shift turns 80 pA into about 0.4 pA of standing current
+* in mon and moff. The 30 pA limit gave 60 degrees of phase margin at 1 nA and 10 nA with 200 pA
+* here; at 80 pA the OFF side has about 52 degrees.
 
 * level-shift sink
 iab VDDB VAB {iab}

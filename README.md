@@ -33,7 +33,7 @@ This first cut is the whole pixel at transistor level with the receiver logic th
 
 ## Results
 
-The figures below come from the schematic, in the sign-off run `signoff run signoff/mosaicpixel.toml` of this revision (8 cores). The wakeup figures at typical come from a run of the same deck with the 1 us time step that it now uses, because the sign-off run's 2 us step stopped with timestep too small. A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped (operating point failed or timestep too small). Every row that is not met at every corner stands in `signoff/pending`.
+The figures below come from the schematic, in the sign-off run `signoff run signoff/mosaicpixel.toml` of this revision (8 cores). The wakeup figures at typical come from a run of the same deck with the 1 us time step that it now uses, because the sign-off run's 2 us step stopped with timestep too small. A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped (operating point failed or timestep too small). Every row that is not met at every corner stands in `signoff/pending`. The spice option rshunt=1e13, which the power-down operating points needed, adds about 1 pA through the inner nodes of each follower stack (design review A1), so the rest levels of the integrators are higher than the circuit alone would give.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|

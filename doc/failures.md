@@ -34,14 +34,31 @@ Each entry names the failure as it was seen in simulation, its cause and the fix
 
 **Injector leaks 1.9 pA into PD at fast_hot.** The isolation pFET with its gate at VDD tunnels through its gate into PD, against a 0.5 pA budget (0.34 pA at typical). At slow_cold the same device, with V_SG equal to V_PD, limits code 7 and the code error reaches 56%. Neither is fixed yet.
 
-**Operating point fails in power-down at low light and 70 C.** With EN low, the header off and 1 pA or less of light, VDDS and PD are held only by femtoampere paths, and ngspice's operating point failed at 1.32 V and 70 C (NaN on every node). The spice options hold rshunt=1e13, which puts 0.1 pA per volt from every node to VSS. That is under 10% of the smallest current that any node carries in operation (the standing current of the followers, about 0.4 pA), and it stands in every figure.
+**Operating point fails in power-down at low light and 70 C.** With EN low, the header off and 1 pA or less of light, VDDS and PD are held only by femtoampere paths, and ngspice's operating point failed at 1.32 V and 70 C (NaN on every node). The spice options hold rshunt=1e13, which puts 0.1 pA per volt from every node to VSS. Per node that is under the standing current of the followers, but the review of the first cut showed that the 13 inner nodes of each follower stack add up to 0.65 to 0.94 pA, which the ON mirror copies into INT_ON and which the OFF stack loses before DOFF. The rest currents in restcur and dcop and the rest levels in the mismatch run carry this artefact. Not fixed yet.
 
-**Timestep too small on the request edge.** With the kick follower on INT, whole-pixel runs at 70 C stopped with 'timestep too small' during an event, while runs without the kick, with a smaller time step or with more charge on the request node went through. The request node now carries a 5 fF wire estimate, which also stands for the gates of the pull-downs and the kick follower.
+**Timestep too small on the request edge.** With the kick follower on INT, whole-pixel runs at 70 C stopped with 'timestep too small' during an event, while runs without the kick, with a smaller time step or with more charge on the request node went through. The request node now carries 5 fF, more than its wire and gates need, so that ngspice resolves the kick edge.
 
-**Requests at 10 pA never reached a logic low.** INT climbs so slowly at 10 pA that the trip stage crossed its threshold over about 150 us. The request pull-downs turned on gradually, the acknowledge answered at half swing, and the reset ended the cycle before REQ_ON_N fell below 0.3 VDD. A weak nFET follower from VDD to INT, gated by the request, now lifts INT once the trip starts, so every request swings fully. A first version, a 2 fF capacitor from the request to INT, gave 'timestep too small' in ngspice at every event and was replaced.
+**Requests at 10 pA never reached a logic low.** INT climbs so slowly at 10 pA that the trip stage crossed its threshold over about 150 us. The request pull-downs turned on gradually, the acknowledge answered at half swing, and the reset ended the cycle before REQ_ON_N fell below 0.3 VDD. A 2 fF capacitor from the request to INT now kicks INT upward once the trip starts, so every request swings fully. The capacitor first gave 'timestep too small' at every event and was replaced by a weak nFET follower from VDD to INT, gated by the request. With the receiver's slow acknowledge the follower kept pushing INT up and, once the reset closed, pushed its current through the reset into VREST, which rose to 0.49 V and held both channels' requests asserted. The capacitor came back, with 5 fF on the request node (next entry), and both problems were gone at typical.
 
 **Constant-light events in a fifth of the mismatch samples.** At typical, 6 of 19 measured samples fire under constant light at 100 pA, with INT rising up to 126 mV above VREST. The ON copy carries about twice the standing current of Mon, so at rest it sources about 0.7 pA net into INT_ON against a leak of about 1.4 pA, and mismatch of the copy and the leak takes some samples over the trip. Not fixed yet.
 
 **Timestep too small at the corners.** At slow_cold most whole-pixel runs stop at the end of the wake-up hold (190 to 250 us), and several operating points fail outright. At typical one wake-up run stopped 0.5 ms after enable. Option changes (chgtol, abstol, reltol) only moved the failure. The regenerative edges of the hold timer's latch and of the request kick are the suspects. Not fixed yet.
 
 **The pixel fires continuously at fast_hot.** At fast_hot every bench sees 4 to 9 events per millisecond of both signs under constant light. The zero-input currents into INT exceed the leak, as the loop cells showed before assembly (15 to 18 pA into INT_ON). Not fixed yet.
+
+## Departures from the plan
+
+The first cut departs from the plan in the following places. Each departure is kept, with the reason that made it necessary.
+
+| Departure | Reason |
+|---|---|
+| C is 350 fF on FB plus 150 fF from FB to PD | the PD pole cost most of the phase margin at 100 pA |
+| The OFF current goes from Moff straight into INT_OFF, with no split copy | a current limit in series with one branch of a split would limit that branch alone and break the split ratio at the limit |
+| The follower limit is two biases, VLIMP and VLIMN | the ON limit sits on the pFET side from VDD and the OFF limit on the nFET side referenced to VREST |
+| The followers are not limited during the wake-up hold | FB must settle from any state within the hold, including an empty C |
+| Mon and Moff are 14 series units, the level shift 14 parallel units | a standing-current ratio of 196 from identical units tracks over the corners |
+| Mfb is a stack of four short units | FB must sit high enough above VREST for the OFF branch at 10 pA |
+| The trip is set by N = 4, with a stacked and cascoded input | a trip of 81 mV at N = 8 was out of reach of the charge at 10 nA, and a single input device put VREST near VSS |
+| A 2 fF capacitor kicks INT from the request | a slow INT ramp at 10 pA gave requests that never reached a logic low |
+| RST is charged by a pFET from a NAND of the acknowledges | two series nFETs left RST too low at slow_cold to reset INT |
+| The EN inverter and the hold timer are a cell of their own (wake) | every block needs EN_N, RUN and RUN_N, and the timer is not part of any one channel |
