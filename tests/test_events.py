@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "events.py"
+# written by ngspice from tests/cases/handshakes.sp
 CASE = ROOT / "tests" / "cases" / "handshakes.txt"
 VDD = 1.2
 US = 1e-6
