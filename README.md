@@ -33,7 +33,7 @@ This first cut is the whole pixel at transistor level with the receiver logic th
 
 ## Results
 
-The figures below come from the schematic, in the sign-off run `signoff run signoff/mosaicpixel.toml` of this revision (8 cores). The wakeup figures at typical come from a run of the same deck with the 1 us time step that it now uses, because the sign-off run's 2 us step stopped with timestep too small. A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped (operating point failed or timestep too small). Every row that is not met at every corner stands in `signoff/pending`. The spice option rshunt=1e13, which the power-down operating points needed, adds about 1 pA through the inner nodes of each follower stack (design review A1), so the rest levels of the integrators are higher than the circuit alone would give.
+The figures below come from the schematic, in the `signoff run signoff/mosaicpixel.toml` that `bash .ci/run` made on a clean clone of this revision (8 cores). A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped (operating point failed or timestep too small). Every row that is not met at every corner stands in `signoff/pending`. The spice option rshunt=1e13, which the power-down operating points needed, adds about 1 pA through the inner nodes of each follower stack (design review A1), so the rest levels of the integrators are higher than the circuit alone would give.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -42,8 +42,8 @@ The figures below come from the schematic, in the sign-off run `signoff run sign
 | constant_quiet | at most 0 events | 0 | n/m | 91 (1 nA n/m) | open |
 | settle_slow_cold | at most 0 events | (slow_cold only) | n/m | (slow_cold only) | open |
 | loop_overshoot | at most 20% | 0.0008% | n/m | 2.2% | open |
-| wakeup_time | at most 500 us | 544 us | n/m | never ready | open |
-| wakeup_quiet | at most 0 events | 1 | n/m | 25 | open |
+| wakeup_time | at most 500 us | 544 us | 206 us | never ready | open |
+| wakeup_quiet | at most 0 events | 1 | 0 | 25 | open |
 | powerdown_current | at most 20 nA at 70 C | 2.1 nA | 0.62 nA (dark at 1.08 V n/m) | 9.5 nA (dark at 1.08 V n/m) | open |
 | quiescent_current | at most 100 nA | 64.4 nA (10 nA), 54.1 nA (10 pA) | (typical only) | (typical only) | met |
 | mismatch_quiet | at most 0 events, 20 samples | 18 events (6 of 19 samples fire, 1 n/m) | | | open |
@@ -52,26 +52,26 @@ The figures below come from the schematic, in the sign-off run `signoff run sign
 | function_typical | at least 4 edges | 5 of 5 | (typical only) | (typical only) | met |
 | function_corners | at least 4 edges | 5 of 5 | 5 of 5 | 0 | open |
 | latency_low_light (stretch) | at most 100 us | 169 us (+30%), no event (-30%) | n/m | 17 to 187 us | stretch, missed |
-| wake_step_detect (project) | at least 1 event | 1 (-30%), 3 (+30%) | n/m | 23 (+30%) | open |
+| wake_step_detect (project) | at least 1 event | 1 (-30%), 3 (+30%) | n/m | 23 to 24 | open |
 | wake_step_no_wrong_sign (project) | at most 0 events | 0 | n/m | 34 | open |
 
 The self-test, threshold, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`.
 
-Run time of that sign-off run, as the sum over each bench's runs of one thread each and its longest single run:
+Run time of `bash .ci/run` on a clean clone of this revision with an empty HOME (8 cores), as the sum over each bench's runs of one thread each and its longest single run:
 
 | Bench | Runs | Thread time | Longest run |
 |---|---|---|---|
-| step | 18 | 86 min | 12.9 min |
-| constant | 12 | 72 min | 22.7 min |
-| ringing | 6 | 11 min | 4.6 min |
-| wakeup | 3 | 10 min | 9.1 min |
-| powerdown | 12 | 13 min | 2.5 min |
-| quiescent | 2 | 2 min | 1.2 min |
-| mismatch | 20 | 75 min | 9.1 min |
-| function | 3 | 26 min | 12.3 min |
-| total | 76 | 295 min | |
+| step | 18 | 83 min | 12.8 min |
+| constant | 12 | 65 min | 18.9 min |
+| ringing | 6 | 10 min | 4.9 min |
+| wakeup | 3 | 10 min | 7.2 min |
+| powerdown | 12 | 8 min | 1.6 min |
+| quiescent | 2 | 1.5 min | 0.8 min |
+| mismatch | 20 | 61 min | 7.1 min |
+| function | 3 | 24 min | 10.6 min |
+| total | 76 | 262 min | |
 
-Most of the time goes to fast_hot, where the pixel fires continuously, and no run stays under the 60 s that the design review budgets for one transient. The planted fault took another 6.4 min. The whole run took 50.5 min on 8 cores. The wakeup bench has since moved from a 2 us to a 1 us time step, which makes its runs longer.
+Most of the time goes to fast_hot, where the pixel fires continuously, and no run stays under the 60 s that the design review budgets for one transient. The planted fault took another 5.7 min, and the whole of `.ci/run` took 45 min.
 
 ## Building and testing
 
