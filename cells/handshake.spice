@@ -4,7 +4,7 @@
 * The cascode, input stack and enable are copied in the periphery's VREST replica, so the trip sits n*UT*ln(4) above VREST.
 * The cascode keeps the input drains near VSS. Without it the top input device passes about 1.3 pA of gate current from the trip node into INT at fast_hot.
 xload trip VTRIP VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long for output resistance, same as the replica load
-xcascode trip VREST cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lower threshold than the inputs, so it passes eight times the rest current without starving them
+xcascode trip VREST cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lower threshold than the inputs, so it passes four times the rest current without starving them
 xinput1 cascode INT input1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ four short devices in series keep the halo threshold, so VREST stays high
 xinput2 input1 INT input2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
 xinput3 input2 INT input3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
