@@ -1,6 +1,7 @@
 constant light on the whole pixel
 .include include/rig.spice
 .include include/shot.spice
+.param shot_light={iph}
 .include include/autoack.spice
 .param iph=1e-10
 xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack

@@ -1,6 +1,7 @@
 whole pixel answered by the handshake receiver, square-wave light
 .include include/rig.spice
 .include include/shot.spice
+.param shot_light={2*iph}
 .include include/receiver.spice
 .param iph=1e-10
 xrx vddb 0 clk rst_n req_row_n req_on_n req_off_n ack_row ack_on ack_off receiver_link

@@ -1,6 +1,7 @@
 step response of the whole pixel
 .include include/rig.spice
 .include include/shot.spice
+.param shot_light={iph*(1+max(contrast,0))}
 .include include/autoack.spice
 .param iph=1e-10 contrast=0.3
 .param tstep=3m

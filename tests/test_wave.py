@@ -110,3 +110,71 @@ def test_missing_column_fails(tmp_path):
     times, values = damped(10e-3, 3e-3, 1)
     path = write(tmp_path / "pd.txt", ["time", "v(pd)"], zip(times, values))
     assert wave.main(["overshoot", "--file", str(path), "--column", "v(fb)", "--t0", "50e-6"]) == 2
+
+
+def margin_table(tmp_path, on_peak, off_peak, on_trip, off_trip, on_fires=True):
+    """INT_ON bumps by on_peak in the quiet window, then ramps to its request at 6 ms."""
+    names = ["time", "v(int_on)", "v(int_off)", "v(vrest)", "v(req_on_n)", "v(req_off_n)"]
+    rows = []
+    for step in range(1001):
+        t = step * 10e-6
+        rest = 0.3
+        on = rest + (on_peak if 2e-3 <= t <= 2.2e-3 else 0.0)
+        off = rest + (off_peak if 3e-3 <= t <= 3.2e-3 else 0.0)
+        if 5e-3 <= t < 6.2e-3:
+            on = rest + on_trip * min(t - 5e-3, 1e-3) / 1e-3
+        request_on = 0.0 if on_fires and 6e-3 <= t < 6.2e-3 else 1.2
+        if 7.5e-3 <= t < 8.2e-3:
+            off = rest + off_trip * min(t - 7.5e-3, 0.5e-3) / 0.5e-3
+        request_off = 0.0 if 8e-3 <= t < 8.2e-3 else 1.2
+        rows.append([t, on, off, rest, request_on, request_off])
+    return write(tmp_path / "margin.txt", names, rows)
+
+
+def run_margin(capsys, path):
+    code = wave.main(["margin", "--file", str(path), "--rest", "v(vrest)", "--quiet", "1e-3,4e-3",
+                      "--channel", "on,v(int_on),v(req_on_n),4.5e-3",
+                      "--channel", "off,v(int_off),v(req_off_n),7e-3", "--vdd", "1.2"])
+    out = capsys.readouterr().out
+    values = {}
+    for line in out.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            values[name] = float(value)
+    return code, out, values
+
+
+@pytest.mark.parametrize("on_peak, off_peak", [(0.02, 0.01), (0.01, 0.02)])
+def test_margin_known_values_in_both_orders(tmp_path, capsys, on_peak, off_peak):
+    path = margin_table(tmp_path, on_peak, off_peak, 0.055, 0.050)
+    code, _, values = run_margin(capsys, path)
+    assert code == 0
+    assert values["quiet_rise_on_mv"] == pytest.approx(1e3 * on_peak)
+    assert values["trip_on_mv"] == pytest.approx(55, abs=1)
+    assert values["trip_off_mv"] == pytest.approx(50, abs=1.5)
+    assert values["margin_on_mv"] == pytest.approx(55 - 1e3 * on_peak, abs=1)
+    assert values["margin_mv"] == pytest.approx(min(55 - 1e3 * on_peak, 50 - 1e3 * off_peak), abs=1.5)
+
+
+def test_margin_without_request_prints_no_trip(tmp_path, capsys):
+    path = margin_table(tmp_path, 0.02, 0.01, 0.055, 0.05, on_fires=False)
+    code, out, values = run_margin(capsys, path)
+    assert code == 0
+    assert "margin_on_mv" not in values and "trip_on_mv" not in values
+    assert "no on request after the step" in out
+    assert values["margin_mv"] == pytest.approx(40, abs=1.5)
+
+
+def test_margin_window_outside_data_fails(tmp_path, capsys):
+    path = margin_table(tmp_path, 0.02, 0.01, 0.055, 0.05)
+    code = wave.main(["margin", "--file", str(path), "--rest", "v(vrest)", "--quiet", "1e-3,40e-3",
+                      "--channel", "on,v(int_on),v(req_on_n),4.5e-3", "--vdd", "1.2"])
+    assert code == 2
+    assert "outside the data" in capsys.readouterr().err
+
+
+def test_margin_garbled_channel_fails(tmp_path, capsys):
+    path = margin_table(tmp_path, 0.02, 0.01, 0.055, 0.05)
+    code = wave.main(["margin", "--file", str(path), "--rest", "v(vrest)", "--quiet", "1e-3,4e-3",
+                      "--channel", "on,v(int_on),4.5e-3", "--vdd", "1.2"])
+    assert code == 2

@@ -64,6 +64,34 @@ def ready(table, enable, fb, run, resets, rest, tolerance, vdd):
     return t_enable, end, {name: (t - t_enable) * 1e6 for name, t in parts.items()}
 
 
+def falling_through(times, values, level, after):
+    for (t_a, a), (t, b) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t >= after and a > level >= b:
+            return t_a if a == b else t_a + (a - level) * (t - t_a) / (a - b)
+    return None
+
+
+def margin(table, integrator, rest, request, quiet, after, vdd):
+    """Rise of an integrator above VREST in a quiet window, and its level at the next request.
+
+    The level of INT above VREST when the request falls through half the supply, after the
+    step at `after`, stands for this sample's trip. Returns (peak rise, trip or None) in mV.
+    """
+    times = table.time
+    start, stop = quiet
+    if not (times[0] <= start < stop <= times[-1]):
+        raise MeasureError(f"quiet window {start:g} to {stop:g} s lies outside the data")
+    rise = [v - r for v, r in zip(table.column(integrator), table.column(rest))]
+    window = [d for t, d in zip(times, rise) if start <= t <= stop]
+    if not window:
+        raise MeasureError("no points in the quiet window")
+    t_request = falling_through(times, table.column(request), vdd / 2, after)
+    if t_request is None:
+        return 1e3 * max(window), None
+    index = max(i for i, t in enumerate(times) if t <= t_request)
+    return 1e3 * max(window), 1e3 * rise[index]
+
+
 def supply():
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -90,6 +118,14 @@ def main(argv=None):
     wake.add_argument("--tolerance", type=float, default=2e-3)
     wake.add_argument("--vdd", type=float)
 
+    spare = commands.add_parser("margin")
+    spare.add_argument("--file", required=True)
+    spare.add_argument("--rest", required=True)
+    spare.add_argument("--quiet", required=True, help="start,stop of the constant-light window in s")
+    spare.add_argument("--channel", action="append", required=True,
+                       help="NAME,INT,REQUEST,STEP: figure name, integrator and request columns, step time")
+    spare.add_argument("--vdd", type=float)
+
     args = parser.parse_args(argv)
     try:
         table = read_wrdata(args.file)
@@ -98,6 +134,34 @@ def main(argv=None):
             if not times[0] <= args.t0 < times[-1]:
                 raise MeasureError(f"t0 = {args.t0:g} s lies outside the data")
             print(f"overshoot_pct = {overshoot(times, table.column(args.column), args.t0):.4g}")
+        elif args.command == "margin":
+            vdd = args.vdd if args.vdd is not None else supply()
+            try:
+                quiet = tuple(float(field) for field in args.quiet.split(","))
+            except ValueError:
+                raise MeasureError(f"--quiet is not two times: {args.quiet!r}") from None
+            if len(quiet) != 2:
+                raise MeasureError(f"--quiet is not two times: {args.quiet!r}")
+            smallest = None
+            for channel in args.channel:
+                fields = channel.split(",")
+                if len(fields) != 4:
+                    raise MeasureError(f"--channel needs NAME,INT,REQUEST,STEP: {channel!r}")
+                name, integrator, request, step = fields
+                try:
+                    after = float(step)
+                except ValueError:
+                    raise MeasureError(f"step time is not a number: {step!r}") from None
+                peak, trip = margin(table, integrator, args.rest, request, quiet, after, vdd)
+                print(f"quiet_rise_{name}_mv = {peak:.4g}")
+                if trip is None:
+                    print(f"margin_{name}_mv: no {name} request after the step, so no trip level")
+                    continue
+                print(f"trip_{name}_mv = {trip:.4g}")
+                print(f"margin_{name}_mv = {trip - peak:.4g}")
+                smallest = trip - peak if smallest is None else min(smallest, trip - peak)
+            if smallest is not None:
+                print(f"margin_mv = {smallest:.4g}")
         else:
             vdd = args.vdd if args.vdd is not None else supply()
             t_enable, end, parts = ready(table, args.enable, args.fb, args.run, args.resets.split(","),

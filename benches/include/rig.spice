@@ -6,8 +6,11 @@
 .include ../../cells/pixel.spice
 
 * supplies: the pixel alone on vdd, everything else on vddb
-vpix vdd 0 {vdd}
-vbench vddb 0 {vdd}
+* Every run starts from a power-on, with all nodes at 0 V and C empty. The supplies and the
+* light ramp up in the first 5 us, before EN rises, so no operating point of a floating node is needed.
+vpix vdd 0 pwl(0 0 5u {vdd})
+vbench vddb 0 pwl(0 0 5u {vdd})
+vpower power 0 pwl(0 0 5u 1)
 
 * biases and periphery
 xbloop vddb 0 vrest vab vlimp vlimn bias_loop
@@ -29,4 +32,4 @@ xpix vdd 0 pd en vpr vab vlimp vlimn vleak vrest vtrip vrefr vtest test0 test1 t
 
 * photodiode: junction beside the photocurrent from the bench waveform light (1 V per A)
 xpd pd 0 photodiode
-bph pd 0 i=v(light)
+bph pd 0 i=v(light)*v(power)

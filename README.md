@@ -73,6 +73,25 @@ Run time of `bash .ci/run` on a clean clone of this revision with an empty HOME 
 
 Most of the time goes to fast_hot, where the pixel fires continuously, and no run stays under the 60 s that the design review budgets for one transient. The planted fault took another 5.7 min, and the whole of `.ci/run` took 45 min.
 
+## Simulation budget
+
+The whole `signoff run` must finish within 30 minutes on 8 cores, with no transient over 5 minutes on one thread and at most 120 minutes of ngspice thread time in all, so that CI also passes on a machine with 2 cores. Each bench has its share of the thread time, set before the corner work from the run counts and the first cut's run times with the pixel quiet.
+
+| Bench | Runs | Budget of thread time |
+|---|---|---|
+| step (rows step_detect, step_no_wrong_sign, latency_low_light and the two wake-step rows) | 18 | 25 min |
+| constant | 12 | 20 min |
+| mismatch | 20 | 20 min |
+| threshold | 3 | 12 min |
+| wakeup and its cases after a long power-down and after a light change | 9 | 10 min |
+| function | 3 | 8 min |
+| block benches (dcop, loopgain, loopstep, floors, leak, trip, reqline, hold, injleak, restcur, receiver) | about 35 | 8 min |
+| ringing | 6 | 5 min |
+| powerdown | 12 | 5 min |
+| planted faults | 1 to 3 | 4 min |
+| quiescent | 2 | 2 min |
+| total | | 119 min |
+
 ## Building and testing
 
 The project needs the sign-off tool `signoff`, ngspice 45 with the PDK's OSDI models, Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in `signoff/pending`, which lists each unmet figure and each part not built yet.
