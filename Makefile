@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mosaicpixel.toml
 CORNER ?= typical
 
-.PHONY: all test unit sim rtl rtl-test function clean
+.PHONY: all test unit sim rtl rtl-test function crossings clean
 
 all: rtl function
 
@@ -21,6 +21,10 @@ test: rtl unit rtl-test
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# outside CI: each block's shortest bench at the crossings, table in build/crossings/results.md
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
