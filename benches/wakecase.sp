@@ -4,7 +4,7 @@ wake-up after a long power-down or a light change while off, then a step
 .param iph=1e-10 contrast=0.3
 .param toff=100m light_off=1e-10
 .param tdown=2m
-.param ton={tdown+toff} tstep={ton+500u} tend={tstep+3m}
+.param ton={tdown+toff} tstep={ton+500u} tend={tstep+3.1m}
 xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 
 * The light during power-down is light_off for its first half, then iph, so a run with
