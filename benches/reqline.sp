@@ -18,10 +18,12 @@ vack_col ack_col 0 0
 * row acknowledge high, so the column pull-downs leak through both devices
 vack_row ack_row 0 {vdd}
 
-* one handshake is driven over its trip from 5 us to 10 us to time the line edges
+* one handshake is driven over its trip from 5 us to 10 us, and its column acknowledge at 10 us
+* clears it, to time the line edges
 bdrive int_driven 0 v=v(vrest)+0.15*v(window)
 vwindow window 0 pwl(0 0 5u 0 5.1u 1 10u 1 10.1u 0)
-xdriven vdd 0 int_driven vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on_n rst_driven handshake
+vack_driven ack_driven 0 pwl(0 0 10u 0 10.1u {vdd} 11u {vdd} 11.1u 0)
+xdriven vdd 0 int_driven vrest vtrip vrefr run run_n ack_row ack_driven req_row_n req_on_n rst_driven handshake
 
 xrest1 vdd 0 vrest vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on_n rst1 handshake
 xrest2 vdd 0 vrest vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on_n rst2 handshake
@@ -55,9 +57,43 @@ xrest29 vdd 0 vrest vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on
 xrest30 vdd 0 vrest vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on_n rst30 handshake
 xrest31 vdd 0 vrest vrest vtrip vrefr run run_n ack_row ack_col req_row_n req_on_n rst31 handshake
 
+* every request latch starts cleared
+.nodeset v(xdriven.request)=0
+.nodeset v(xrest1.request)=0
+.nodeset v(xrest2.request)=0
+.nodeset v(xrest3.request)=0
+.nodeset v(xrest4.request)=0
+.nodeset v(xrest5.request)=0
+.nodeset v(xrest6.request)=0
+.nodeset v(xrest7.request)=0
+.nodeset v(xrest8.request)=0
+.nodeset v(xrest9.request)=0
+.nodeset v(xrest10.request)=0
+.nodeset v(xrest11.request)=0
+.nodeset v(xrest12.request)=0
+.nodeset v(xrest13.request)=0
+.nodeset v(xrest14.request)=0
+.nodeset v(xrest15.request)=0
+.nodeset v(xrest16.request)=0
+.nodeset v(xrest17.request)=0
+.nodeset v(xrest18.request)=0
+.nodeset v(xrest19.request)=0
+.nodeset v(xrest20.request)=0
+.nodeset v(xrest21.request)=0
+.nodeset v(xrest22.request)=0
+.nodeset v(xrest23.request)=0
+.nodeset v(xrest24.request)=0
+.nodeset v(xrest25.request)=0
+.nodeset v(xrest26.request)=0
+.nodeset v(xrest27.request)=0
+.nodeset v(xrest28.request)=0
+.nodeset v(xrest29.request)=0
+.nodeset v(xrest30.request)=0
+.nodeset v(xrest31.request)=0
+
 .control
 set num_threads=1
-tran 0.02u 15u
+tran 0.05u 12u
 
 let row_frac = v(req_row_n)/v(vdd)
 let column_frac = v(req_on_n)/v(vdd)

@@ -2,27 +2,37 @@
 
 * trip stage
 * The cascode, input stack and enable are copied in the periphery's VREST replica, so the trip sits n*UT*ln(4) above VREST.
-* The cascode keeps the input drains near VSS. Without it the top input device passes about 1.3 pA of gate current from the trip node into INT at fast_hot.
-xload trip VTRIP VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long for output resistance, same as the replica load
-xcascode trip VREST cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lower threshold than the inputs, so it passes four times the rest current without starving them
-xinput1 cascode INT input1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ four short devices in series keep the halo threshold, so VREST stays high
-xinput2 input1 INT input2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
-xinput3 input2 INT input3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
-xinput4 input3 INT input4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
-xenable input4 RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ cuts the rest current while RUN is low
+* The cascode keeps the input drains near VSS, which stops gate current from the trip node into INT at fast_hot.
+xload trip VTRIP VDD VDD sg13_lv_pmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ long for output resistance, four times the old area for matching, same as the replica load
+xcascode trip VREST cascode VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lower threshold than the inputs, so it passes the full load current without starving them
+xinput1 cascode INT input1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ eight short units in series keep the halo threshold, and four times the old area halves the offset
+xinput2 input1 INT input2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack unit
+xinput3 input2 INT input3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack unit
+xinput4 input3 INT input4 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack unit
+xinput5 input4 INT input5 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack unit
+xinput6 input5 INT input6 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack unit
+xinput7 input6 INT input7 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack unit
+xinput8 input7 INT input8 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stack unit
+xenable input8 RUN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ cuts the rest current while RUN is low
 ctrip trip VSS 0.5f $ wire estimate
 
-* request, gated by RUN
-xgate_run gate RUN_N VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.5 um length keeps the idle floor near 30 pA at fast_hot
-xgate_trip request trip gate VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as its series partner
-xclear_trip request trip VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xclear_run request RUN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-crequest request VSS 5f $ wire estimate raised above the pull-down gates so that ngspice resolves the kick edge
-
-* The request kicks INT upward through a small capacitor, so a slow INT ramp still ends in a full
-* request swing. A follower in its place kept pushing charge through the reset into VREST while a
-* slow receiver answered. INT is clamped by the reset before the request falls again.
-xkick request INT cap_cmim w=1.2u l=1.2u $ about 2 fF, a kick of about 70 mV on INT
+* request latch
+* The latch regenerates on its own nodes and is cleared only by RST or RUN_N, so a slow crossing of the trip still ends in a full request.
+xsense_p set trip VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.5 um length keeps the floor low while trip rests near VDD
+xsense_n set trip VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xidle_p1 idle_mid set VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, so set wins the crossing
+xidle_p2 idle request idle_mid VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as its series partner
+xidle_n1 idle set VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xidle_n2 idle request VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xrequest_p1 request_mid1 RUN_N VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.5 um length for a low floor
+xrequest_p2 request_mid2 RST request_mid1 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as its series partner
+xrequest_p3 request idle request_mid2 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as its series partner
+xrequest_n1 request idle VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xrequest_n2 request RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xrequest_n3 request RUN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+cset set VSS 0.3f $ wire estimate
+cidle idle VSS 0.3f $ wire estimate
+crequest request VSS 0.5f $ wire estimate, to both pull-down gates
 
 * line pull-downs
 xrow REQ_ROW_N request VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shortest length has the lowest off current, tens of uA when on
