@@ -7,28 +7,27 @@ photoreceptor and differentiator response to 30% light steps
 .include ../cells/differentiator.spice
 .param iph=1e-11
 .param window={iph < 1e-9 ? 5e-3 : 2e-3}
-.param tup=0.5m tdown={tup + window} tend={tup + 2*window}
+.param tup=9.5m tdown={tup + window} tend={tup + 2*window}
 
-* supplies and biases
+* supplies and biases, vrest from the periphery replica
 vpix vdd 0 {vdd}
 vbench vddb 0 {vdd}
 xbloop vddb 0 vrest vab vlimp vlimn bias_loop
-xbhand vddb 0 vrest_replica vleak vtrip vrefr vpu bias_handshake
+xbhand vddb 0 vrest vleak vtrip vrefr vpu bias_handshake
 vpdref pdref_src 0 0.3
 rpdref pdref_src vpdref 10k
-xper vddb 0 vpdref vpr vtrip vrest_replica vpu req_row_n req_on_n req_off_n periphery
-vrest_src rest_src 0 0.2
-rrest rest_src vrest 10k
+xper vddb 0 vpdref vpr vtrip vrest vpu req_row_n req_on_n req_off_n periphery
 
 * enabled and running
 ven en 0 {vdd}
 venn en_n 0 0
 vrun run 0 {vdd}
 vrunn run_n 0 0
+vsettle settle 0 0
 
 * light: up 30% at tup, down 30% at tdown, 1 us edges, no shot noise
 xpd pd 0 photodiode
-iph pd 0 pwl(0 {iph} {tup} {iph} {tup+1u} {1.3*iph} {tdown} {1.3*iph} {tdown+1u} {0.91*iph})
+iph pd 0 pwl(0 10p 40u {iph} {tup} {iph} {tup+1u} {1.3*iph} {tdown} {1.3*iph} {tdown+1u} {0.91*iph})
 
 * integrator loads: 31 fF and a 5 pA leak to vrest that fades within a few UT of it
 vsense_on int_on_pin int_on 0
@@ -39,16 +38,19 @@ bleak_on int_on vrest i=5p*sgn(v(int_on)-v(vrest))*(1-exp(-abs(v(int_on)-v(vrest
 bleak_off int_off vrest i=5p*sgn(v(int_off)-v(vrest))*(1-exp(-abs(v(int_off)-v(vrest))/26m))
 
 xpr vdd 0 vdds pd fb amp vpr en_n photoreceptor
-xdf vdd 0 vdds fb amp vab vlimp vlimn en en_n run run_n int_on_pin int_off_pin differentiator
+xdf vdd 0 vdds fb amp vab vlimp vlimn en en_n run run_n int_on_pin int_off_pin settle differentiator
 
-* The loop leaves fb nearly singular at dc, so a holder sets it for the operating point at the
-* balance found by a dc search, and lets go at 10 us. The integrators are held at vrest until
-* then too, because the soft bench leak gives them a second dc solution near the rail.
-vhold hold 0 0.4
+* The loop leaves fb nearly singular at dc, and a dc search for its balance stops short at
+* slow_cold. So fb starts held at 0.95 V under a light that ramps up from 10 pA, the holder
+* lets go at 50 us, and the OFF limit walks fb down to the balance. The integrators are held at
+* vrest until 9 ms, because the OFF current of that walk would rail INT_OFF, and the soft bench
+* leak gives them a second dc solution near the rail.
+vhold hold 0 0.95
 shold hold fb release 0 holder
-shold_on int_on vrest release 0 holder
-shold_off int_off vrest release 0 holder
-vrelease release 0 pwl(0 1 10u 1 11u 0)
+shold_on int_on vrest release_int 0 holder
+shold_off int_off vrest release_int 0 holder
+vrelease release 0 pwl(0 1 50u 1 51u 0)
+vrelease_int release_int 0 pwl(0 1 9m 1 9.001m 0)
 .model holder sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
 
 .control
@@ -57,22 +59,14 @@ foreach light 10p 10n
   alterparam iph=$light
   reset
 
-  dc vhold 0.95 0.15 -1m
-  meas dc fb_coarse when i(vhold)=0 cross=1
-  let low = fb_coarse - 3m
-  let high = fb_coarse + 3m
-  dc vhold $&low $&high 20u
-  meas dc fb_fine when i(vhold)=0 cross=1
-  alter vhold dc=$&fb_fine
-
-  set stop = 4.5m
-  set turn = 2.5m
+  set stop = 13.5m
+  set turn = 11.5m
   if $light = 10p
-    set stop = 10.5m
-    set turn = 5.5m
+    set stop = 19.5m
+    set turn = 14.5m
   end
   tran 1u $stop 0 5u
-  let t_up = 0.5m
+  let t_up = 9.5m
   let t_down = $turn
   let t_end = $stop
 
@@ -81,6 +75,12 @@ foreach light 10p 10n
   let t_b = t_down - 50u
   let t_c = t_end - 50u
   meas tran fb_rest avg v(fb) from=$&t_a to=$&t_up
+  let t_early = t_up - 550u
+  let t_early_end = t_up - 500u
+  meas tran fb_before avg v(fb) from=$&t_early to=$&t_early_end
+  if abs(fb_rest - fb_before) > 0.5m or fb_rest < 0.1
+    echo "error: fb not settled before the step at $light"
+  end
   meas tran fb_high avg v(fb) from=$&t_b to=$&t_down
   meas tran fb_low avg v(fb) from=$&t_c to=$&t_end
   meas tran pd_rest avg v(pd) from=$&t_a to=$&t_up
@@ -122,8 +122,8 @@ foreach light 10p 10n
   let held_on_up = 31f*(int_on_peak - int_on_rest)/charge_up
   let held_off_down = 31f*(int_off_peak - int_off_rest)/charge_down
 
-  meas tran amp_min min v(amp) from=20u to=$&t_end
-  meas tran amp_max max v(amp) from=20u to=$&t_end
+  meas tran amp_min min v(amp) from=$&t_a to=$&t_end
+  meas tran amp_max max v(amp) from=$&t_a to=$&t_end
 
   * fb settling: last time outside 0.5 mV of its level at the end of the window
   let out_up = (abs(v(fb) - fb_high) gt 0.5m)*time

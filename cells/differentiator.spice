@@ -1,55 +1,105 @@
-.subckt differentiator VDD VSS VDDS FB AMP VAB VLIMP VLIMN EN EN_N RUN RUN_N INT_ON INT_OFF
+.subckt differentiator VDD VSS VDDS FB AMP VAB VLIMP VLIMN EN EN_N RUN RUN_N INT_ON INT_OFF SETTLE
 
 * coupling capacitor
 xc FB VSS cap_cmim w=15.2u l=15.2u $ 350 fF, with the photoreceptor's 150 fF sixteen times the integrator
 
-* on follower and mirror
-xmon1 ON1 AMP FB VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon2 ON2 AMP ON1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon3 ON3 AMP ON2 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon4 ON4 AMP ON3 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon5 ON5 AMP ON4 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon6 ON6 AMP ON5 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon7 ON7 AMP ON6 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon8 ON8 AMP ON7 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon9 ON9 AMP ON8 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon10 ON10 AMP ON9 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon11 ON11 AMP ON10 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon12 ON12 AMP ON11 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon13 ON13 AMP ON12 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
-xmon14 DON AMP ON13 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the follower
+* on follower
+xmon1 DON AMP mon1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the level-shift follower
+xmon2 mon1 AMP mon2 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon3 mon2 AMP mon3 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon4 mon3 AMP mon4 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon5 mon4 AMP mon5 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon6 mon5 AMP mon6 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon7 mon6 AMP mon7 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon8 mon7 AMP mon8 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon9 mon8 AMP mon9 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon10 mon9 AMP mon10 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon11 mon10 AMP mon11 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon12 mon11 AMP mon12 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon13 mon12 AMP mon13 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmon14 mon13 AMP FB VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* on limit and mirror
 * The limiter and its bypass hang from VDD, not VDDS. In power-down VDDS collapses under
 * light, and DON must stay high or mon conducts backwards out of fb.
-xlimp NTOP VLIMP VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the limit generator
+xlimp1 lim1 VLIMP VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three long units, floor under a tenth of the limit at fast_hot
+xlimp2 lim2 VLIMP lim1 VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimp3 NTOP VLIMP lim2 VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xbypass NTOP RUN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, small leak beside the limit
-xdiode DON DON NTOP VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow and long, so the copy's floor at zero drive stays far under the leak
-xcopy NCOPY DON NTOP VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to the diode, same area as before for matching
-xswon INT_ON RUN_N NCOPY VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ pfet, an nfet gate at vdd tunnels tens of pA into int
+xdiode DON DON NTOP NTOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow and long for a low floor
+xcopy NCOPY DON NTOP NTOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to the diode
+xswon INT_ON RUN_N NCOPY INT_ON sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate low while running, well on int_on so no junction feeds it
+
+* on copy into settle
+* While running, the settle copy has its source and gate at VSS, so neither its channel nor its
+* gate passes anything into SETTLE, and no gate at VDD faces the mirror.
+xset_top SET_TOP RUN NTOP NTOP sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, its floor costs the limit a few pA
+xset_top_off SET_TOP RUN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_gate SET_GATE RUN DON VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, its floor out of DON stays in the femtoamperes
+xset_gate_off SET_GATE RUN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_copy SETTLE SET_GATE SET_TOP SET_TOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the copy
 
 * level shift
 xfol VDDS AMP SHIFT VSS sg13_lv_nmos w=2.1u l=0.5u ng=14 as=0.408p ad=0.357p ps=7.84u pd=6.86u $ mon's unit, 14 in parallel
-xshift GOFF GOFF SHIFT VDD sg13_lv_pmos w=2.1u l=0.5u ng=14 as=0.408p ad=0.357p ps=7.84u pd=6.86u $ moff's unit, 14 in parallel
-xsink GOFF VAB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the vab generator
-xgoffup GOFF EN VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, small leak beside the shift current
+xshift GOFF GOFF SHIFT SHIFT sg13_lv_pmos w=2.1u l=0.5u ng=14 as=0.408p ad=0.357p ps=7.84u pd=6.86u $ 14 units of 0.15/0.5 in parallel, well on its source like moff
+xsink1 GOFF VAB sink1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sixteen short units like the vab generator
+xsink2 sink1 VAB sink2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink3 sink2 VAB sink3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink4 sink3 VAB sink4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink5 sink4 VAB sink5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink6 sink5 VAB sink6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink7 sink6 VAB sink7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink8 sink7 VAB sink8 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink9 sink8 VAB sink9 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink10 sink9 VAB sink10 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink11 sink10 VAB sink11 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink12 sink11 VAB sink12 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink13 sink12 VAB sink13 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink14 sink13 VAB sink14 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink15 sink14 VAB sink15 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink16 sink15 VAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgoffup GOFF EN VDD VDD sg13_lv_pmos w=0.15u l=16u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, floor small beside the shift current
 
-* off follower
-xmoff1 OFF1 GOFF FB VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff2 OFF2 GOFF OFF1 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff3 OFF3 GOFF OFF2 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff4 OFF4 GOFF OFF3 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff5 OFF5 GOFF OFF4 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff6 OFF6 GOFF OFF5 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff7 OFF7 GOFF OFF6 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff8 OFF8 GOFF OFF7 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff9 OFF9 GOFF OFF8 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff10 OFF10 GOFF OFF9 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff11 OFF11 GOFF OFF10 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff12 OFF12 GOFF OFF11 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff13 OFF13 GOFF OFF12 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xmoff14 DOFF GOFF OFF13 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the shift diode
-xswoff NOFF RUN_N DOFF VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide and short, its source sits only a few tenths above ground
-xlimn NOFF VLIMN INT_OFF VSS sg13_lv_nmos w=0.9u l=4u ng=3 as=0.204p ad=0.204p ps=2.56u pd=2.56u $ three generator units, so the limit is met with int 35 mV above vrest
-xsteer VSS RUN DOFF VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pfet, an nfet at vgs 0 would leak into doff
+* off follower and limit
+xmoff DOFF GOFF FB FB sg13_lv_pmos w=0.15u l=7u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one device as long as 14 units, well on fb so its drain junction barely leaks
+xlimn1 DOFF VLIMN limn1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sixteen short units like the generator
+xlimn2 limn1 VLIMN limn2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn3 limn2 VLIMN limn3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn4 limn3 VLIMN limn4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn5 limn4 VLIMN limn5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn6 limn5 VLIMN limn6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn7 limn6 VLIMN limn7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn8 limn7 VLIMN limn8 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn9 limn8 VLIMN limn9 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn10 limn9 VLIMN limn10 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn11 limn10 VLIMN limn11 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn12 limn11 VLIMN limn12 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn13 limn12 VLIMN limn13 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn14 limn13 VLIMN limn14 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn15 limn14 VLIMN limn15 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlimn16 limn15 VLIMN LOFF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xswoff INT_OFF RUN_N LOFF INT_OFF sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate low while running, well on int_off
+
+* off current into settle, which also bypasses the limit
+* While running, the steering gate sits on VLIMN, a few tenths above DOFF, which keeps the device
+* off without the oxide voltage that a gate at VDD would tunnel through.
+xset_off SETTLE SET_OFF DOFF DOFF sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, off by 0.2 V or more while running
+xset_off_pass1 VLIMN RUN set_off_pass1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stack, so its floor in the hold loads VLIMN little
+xset_off_pass2 set_off_pass1 RUN set_off_pass2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_pass3 set_off_pass2 RUN set_off_pass3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_pass4 set_off_pass3 RUN set_off_pass4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_pass5 set_off_pass4 RUN set_off_pass5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_pass6 set_off_pass5 RUN set_off_pass6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_pass7 set_off_pass6 RUN set_off_pass7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_pass8 set_off_pass7 RUN SET_OFF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_low1 SET_OFF RUN_N set_off_low1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stack, so its floor while running loads VLIMN little
+xset_off_low2 set_off_low1 RUN_N set_off_low2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_low3 set_off_low2 RUN_N set_off_low3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_low4 set_off_low3 RUN_N set_off_low4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_low5 set_off_low4 RUN_N set_off_low5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_low6 set_off_low5 RUN_N set_off_low6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_low7 set_off_low6 RUN_N set_off_low7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_off_low8 set_off_low7 RUN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 cwire_don DON VSS 1f $ wire estimate
 cwire_ntop NTOP VSS 1f $ wire estimate
