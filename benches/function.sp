@@ -20,7 +20,7 @@ vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u 6.5m
+.tran 5u 6.5m uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n) v(ack_on) v(ack_off)

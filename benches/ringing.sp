@@ -11,7 +11,8 @@ vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 1u 3m
+* waveform benches print every microsecond, for the overshoot and the 2 mV settling
+.tran 1u 3m uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n) v(pd)
