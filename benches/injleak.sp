@@ -4,7 +4,7 @@ injector leakage and code currents
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-xbias vddb 0 vtest bias_injector itest=200p
+xbias vddb 0 vtest bias_injector itest=18p
 
 * photodiode node forced through an ammeter
 vpd pdf 0 0.3
@@ -15,6 +15,17 @@ ven en 0 {vdd}
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
+
+* code edges into a held PD, 1 ns edges as from standard cells
+* codes 0, 1, 3, 7, 0, 7, 4, 0 and 5 at 40 us steps, then EN low and high again with code 5
+vpd3 pd3f 0 0.3
+vam3 pd3f pd3 0
+xpd3 pd3 0 photodiode
+xinj_edge vdd 0 pd3 en3 e0 e1 e2 vtest injector
+ve0 e0 0 pwl(0 0 40u 0 40.001u {vdd} 160u {vdd} 160.001u 0 200u 0 200.001u {vdd} 240u {vdd} 240.001u 0 320u 0 320.001u {vdd})
+ve1 e1 0 pwl(0 0 80u 0 80.001u {vdd} 160u {vdd} 160.001u 0 200u 0 200.001u {vdd} 240u {vdd} 240.001u 0)
+ve2 e2 0 pwl(0 0 120u 0 120.001u {vdd} 160u {vdd} 160.001u 0 200u 0 200.001u {vdd} 280u {vdd} 280.001u 0 320u 0 320.001u {vdd})
+ven3 en3 0 pwl(0 {vdd} 360u {vdd} 360.001u 0 400u 0 400.001u {vdd})
 
 * the bench photodiode alone at 0.3 V
 vpd2 pd2f 0 0.3
@@ -41,6 +52,8 @@ alter vt2 dc = $vs
 op
 let en_low_leak_pa = abs(i(vam))*1e12
 echo "en_low_leak_pa = $&en_low_leak_pa"
+let idd_off_na = -i(vdd)*1e9
+echo "idd_off_na = $&idd_off_na"
 
 alter ven dc = $vs
 alter vt1 dc = 0
@@ -67,5 +80,22 @@ foreach code 2 3 4 5 6 7
 end
 let code_error_pct = $worst
 echo "code_error_pct = $&code_error_pct"
+
+tran 10n 440u
+* Each edge's charge is the current's excess over the level it settles to, summed over the
+* 38 us after the edge, with that level taken as the mean of the last 4 us.
+let ipd = i(vam3)
+set worst_edge = 0
+foreach edge 40u 80u 120u 160u 200u 240u 280u 320u 360u 400u
+  let t_end = $edge + 38u
+  let t_tail = $edge + 34u
+  meas tran i_after avg ipd from=$&t_tail to=$&t_end
+  meas tran q_edge integ ipd from=$edge to=$&t_end
+  let q_fc = abs(q_edge - i_after*38u)*1e15
+  let larger = max(q_fc, $worst_edge)
+  set worst_edge = "$&larger"
+end
+let code_edge_fc = $worst_edge
+echo "code_edge_fc = $&code_edge_fc"
 .endc
 .end

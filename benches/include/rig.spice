@@ -2,6 +2,7 @@
 .include bias_loop.spice
 .include bias_handshake.spice
 .include bias_injector.spice
+.include bias_wake.spice
 .include ../../cells/core.spice
 .include ../../cells/pixel.spice
 
@@ -16,7 +17,8 @@ vpower power 0 pwl(0 0 5u 1)
 xbloop vddb 0 vrest vab vlimp vlimn bias_loop
 xbhand vddb 0 vrest vleak vtrip vrefr vpu bias_handshake
 xbinj vddb 0 vtest bias_injector
-vpdref pdref_src 0 0.3
+xbwake vddb 0 vset bias_wake
+vpdref pdref_src 0 pwl(0 0 5u 0.3)
 rpdref pdref_src vpdref 10k
 xper vddb 0 vpdref vpr vtrip vrest vpu req_row_n req_on_n req_off_n periphery
 
@@ -27,7 +29,7 @@ xt1buf test1 test1_src vddb 0 sg13g2_buf_1
 xt2buf test2 test2_src vddb 0 sg13g2_buf_1
 
 * the pixel
-xpix vdd 0 pd en vpr vab vlimp vlimn vleak vrest vtrip vrefr vtest test0 test1 test2
+xpix vdd 0 pd en vpr vab vlimp vlimn vleak vrest vtrip vrefr vset vtest test0 test1 test2
 + req_row_n req_on_n req_off_n ack_row ack_on ack_off pixel
 
 * photodiode: junction beside the photocurrent from the bench waveform light (1 V per A)
