@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/mosaicpixel.toml
 CORNER ?= typical
 
@@ -17,8 +18,9 @@ sim: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit rtl-test
+test: rtl layout unit rtl-test
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -28,3 +30,12 @@ crossings:
 
 clean:
 	rm -rf build
+
+# drawn core: GDS for signoff/core.toml, and its picture
+.PHONY: layout layout-png
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+
+layout-png:
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds doc/layout.png

@@ -1,7 +1,22 @@
 .subckt differentiator VDD VSS VDDS FB AMP VAB VLIMP VLIMN EN EN_N RUN RUN_N INT_ON INT_OFF SETTLE
 
 * coupling capacitor
-xc FB VSS cap_cmim w=15.2u l=15.2u $ 350 fF, with the photoreceptor's 150 fF sixteen times the integrator
+xc1 FB VSS cap_cmim w=3.8u l=3.8u $ sixteen units of the integrator's capacitor, 356 fF, so FB carries 23 units with the photoreceptor's seven
+xc2 FB VSS cap_cmim w=3.8u l=3.8u
+xc3 FB VSS cap_cmim w=3.8u l=3.8u
+xc4 FB VSS cap_cmim w=3.8u l=3.8u
+xc5 FB VSS cap_cmim w=3.8u l=3.8u
+xc6 FB VSS cap_cmim w=3.8u l=3.8u
+xc7 FB VSS cap_cmim w=3.8u l=3.8u
+xc8 FB VSS cap_cmim w=3.8u l=3.8u
+xc9 FB VSS cap_cmim w=3.8u l=3.8u
+xc10 FB VSS cap_cmim w=3.8u l=3.8u
+xc11 FB VSS cap_cmim w=3.8u l=3.8u
+xc12 FB VSS cap_cmim w=3.8u l=3.8u
+xc13 FB VSS cap_cmim w=3.8u l=3.8u
+xc14 FB VSS cap_cmim w=3.8u l=3.8u
+xc15 FB VSS cap_cmim w=3.8u l=3.8u
+xc16 FB VSS cap_cmim w=3.8u l=3.8u
 
 * on follower
 xmon1 DON AMP mon1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the level-shift follower
@@ -31,13 +46,11 @@ xcopy NCOPY DON NTOP NTOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=
 xswon INT_ON RUN_N NCOPY INT_ON sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate low while running, well on int_on so no junction feeds it
 
 * on copy into settle
-* While running, the settle copy has its source and gate at VSS, so neither its channel nor its
-* gate passes anything into SETTLE, and no gate at VDD faces the mirror.
+* While running, the settle copy has its source at VSS under a gate near VDD, so its channel is
+* off hard. A switch on its gate would load DON with its floor during the hold.
 xset_top SET_TOP RUN NTOP NTOP sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, its floor costs the limit a few pA
 xset_top_off SET_TOP RUN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xset_gate SET_GATE RUN DON VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, its floor out of DON stays in the femtoamperes
-xset_gate_off SET_GATE RUN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xset_copy SETTLE SET_GATE SET_TOP SET_TOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the copy
+xset_copy SETTLE DON SET_TOP SET_TOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the copy, gate on DON so that no switch floor loads the diode
 
 * level shift
 xfol VDDS AMP SHIFT VSS sg13_lv_nmos w=2.1u l=0.5u ng=14 as=0.408p ad=0.357p ps=7.84u pd=6.86u $ mon's unit, 14 in parallel
@@ -100,10 +113,4 @@ xset_off_low5 set_off_low4 RUN_N set_off_low5 VSS sg13_lv_nmos w=0.15u l=0.13u n
 xset_off_low6 set_off_low5 RUN_N set_off_low6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xset_off_low7 set_off_low6 RUN_N set_off_low7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xset_off_low8 set_off_low7 RUN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-cwire_don DON VSS 1f $ wire estimate
-cwire_ntop NTOP VSS 1f $ wire estimate
-cwire_shift SHIFT VSS 1f $ wire estimate
-cwire_goff GOFF VSS 1f $ wire estimate
-cwire_doff DOFF VSS 1f $ wire estimate
 .ends differentiator

@@ -10,7 +10,13 @@ xmfb3 fb2 FB fb3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 xmfb4 fb3 FB PD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stack unit, little gate area to tunnel out of fb
 
 * feedforward onto pd
-xcx FB PD cap_cmim w=10u l=10u $ 150 fF, about kappa times pd's load over one minus kappa, cancels the pd pole
+xcx1 FB PD cap_cmim w=3.8u l=3.8u $ seven units of the integrator's capacitor, 156 fF, about kappa times pd's load over one minus kappa, cancels the pd pole
+xcx2 FB PD cap_cmim w=3.8u l=3.8u
+xcx3 FB PD cap_cmim w=3.8u l=3.8u
+xcx4 FB PD cap_cmim w=3.8u l=3.8u
+xcx5 FB PD cap_cmim w=3.8u l=3.8u
+xcx6 FB PD cap_cmim w=3.8u l=3.8u
+xcx7 FB PD cap_cmim w=3.8u l=3.8u
 
 * amplifier
 xmn AMP PD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copied by the vpr replica
@@ -18,7 +24,4 @@ xmp AMP VPR VDDS VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u 
 
 * power-down clamp
 xclamp AMP EN_N VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, leak small beside the amplifier current
-
-cwire_amp AMP VSS 2f $ wire estimate
-cwire_pd PD VSS 1f $ wire estimate
 .ends photoreceptor
