@@ -15,7 +15,7 @@ vrst rst_n 0 pwl(0 0 40u 0 40.01u {vdd})
 vlight light 0 pwl(0 {iph} 1.5m {iph} 1.501m {2*iph} 2.5m {2*iph} 2.501m {iph} 3.5m {iph} 3.501m {2*iph}
 + 4.5m {2*iph} 4.501m {iph} 5.5m {iph} 5.501m {2*iph})
 vshot shot 0 1
-ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
+ven en_src 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0

@@ -6,7 +6,7 @@ photoreceptor loop ringing after a step at bright light
 xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 
 vlight light 0 pwl(0 {iph} {tstep} {iph} {tstep+1u} {iph*(1+contrast)})
-ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
+ven en_src 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0

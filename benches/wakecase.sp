@@ -11,7 +11,7 @@ xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 * light_off = 10 nA sees the light fall while the pixel is off.
 vlight light 0 pwl(0 {light_off} {tdown+toff/2} {light_off} {tdown+toff/2+1u} {iph}
 + {tstep} {iph} {tstep+1u} {iph*(1+contrast)})
-ven en_src 0 pwl(0 0 10u 0 10.01u {vdd} {tdown} {vdd} {tdown+1n} 0 {ton} 0 {ton+1n} {vdd})
+ven en_src 0 pwl(0 0 {ten} 0 {ten+10n} {vdd} {tdown} {vdd} {tdown+1n} 0 {ton} 0 {ton+1n} {vdd})
 vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0

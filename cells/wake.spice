@@ -40,11 +40,11 @@ csharp sharp VSS 0.5f $ wire estimate
 xsense VSS VSS SETTLE SETTLE sg13_lv_pmos w=0.15u l=16u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 10 pA at 0.07 to 0.29 V across corners, inside the 0.3 V compliance
 csettle SETTLE VSS 1f $ wire estimate
 
-* comparator bias, on only during the hold
+* comparator bias, on while EN is high
 xbias_p ptail ptail VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror diode, long for a low floor
 xbias_en ptail EN enable_0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ enable, two in series for a low floor in power-down
 xbias_en2 enable_0 EN enable_1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stack unit
-xbias_run enable_1 RUN_N enable_2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cut once RUN rises
+xbias_run enable_1 EN enable_2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stack unit; cutting the bias with RUN_N raced the latch and left RUN half set
 xbias1 enable_2 VREFR bias_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the four-unit vrefr diode
 xbias2 bias_1 VREFR bias_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
 xbias3 bias_2 VREFR bias_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stack unit
