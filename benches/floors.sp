@@ -38,7 +38,7 @@ set num_threads=1
 
 * The operating point falls back to a transient one at slow_cold and can stop short, so the
 * bench settles the biases in a transient and reads its last point.
-save all @n.xbloop.xab16.nsg13_lv_nmos[ids] @n.xbloop.xlimn16.nsg13_lv_nmos[ids] @n.xbloop.xlimp3.nsg13_lv_pmos[ids] @n.xoff.xcopy.nsg13_lv_pmos[ids] @n.xoff.xlimn16.nsg13_lv_nmos[ids] @n.xoff_floor.xlimn16.nsg13_lv_nmos[ids] @n.xon.xcopy.nsg13_lv_pmos[ids] @n.xon.xlimp3.nsg13_lv_pmos[ids] @n.xon.xsink16.nsg13_lv_nmos[ids] @n.xon_floor.xlimp3.nsg13_lv_pmos[ids] @n.xon_floor.xsink16.nsg13_lv_nmos[ids]
+save all @n.xbloop.xab16.nsg13_lv_nmos[ids] @n.xbloop.xlimn16.nsg13_lv_nmos[ids] @n.xbloop.xlimp3.nsg13_lv_pmos[ids] @n.xoff.xcopy2.nsg13_lv_pmos[ids] @n.xoff.xlimn16.nsg13_lv_nmos[ids] @n.xoff_floor.xlimn16.nsg13_lv_nmos[ids] @n.xon.xcopy2.nsg13_lv_pmos[ids] @n.xon.xlimp3.nsg13_lv_pmos[ids] @n.xon.xsink16.nsg13_lv_nmos[ids] @n.xon_floor.xlimp3.nsg13_lv_pmos[ids] @n.xon_floor.xsink16.nsg13_lv_nmos[ids]
 tran 1u 2m 0 10u
 let last = length(time) - 1
 
@@ -46,7 +46,7 @@ let last = length(time) - 1
 let i_ab = abs(@n.xon.xsink16.nsg13_lv_nmos[ids][last])
 let i_limp = abs(@n.xon.xlimp3.nsg13_lv_pmos[ids][last])
 let i_limn = abs(@n.xoff.xlimn16.nsg13_lv_nmos[ids][last])
-let i_mirror = abs(@n.xon.xcopy.nsg13_lv_pmos[ids][last])
+let i_mirror = abs(@n.xon.xcopy2.nsg13_lv_pmos[ids][last])
 let i_ab_bench = abs(@n.xbloop.xab16.nsg13_lv_nmos[ids][last])
 let i_limp_bench = abs(@n.xbloop.xlimp3.nsg13_lv_pmos[ids][last])
 let i_limn_bench = abs(@n.xbloop.xlimn16.nsg13_lv_nmos[ids][last])
@@ -55,7 +55,7 @@ let i_limn_bench = abs(@n.xbloop.xlimn16.nsg13_lv_nmos[ids][last])
 let f_ab = abs(@n.xon_floor.xsink16.nsg13_lv_nmos[ids][last])
 let f_limp = abs(@n.xon_floor.xlimp3.nsg13_lv_pmos[ids][last])
 let f_limn = abs(@n.xoff_floor.xlimn16.nsg13_lv_nmos[ids][last])
-let f_mirror = abs(@n.xoff.xcopy.nsg13_lv_pmos[ids][last])
+let f_mirror = abs(@n.xoff.xcopy2.nsg13_lv_pmos[ids][last])
 
 if i_ab < 1e-13 or i_limp < 1e-13 or i_limn < 1e-13 or i_mirror < 1e-13
   echo "error: a copy carries no current, floors not judged"

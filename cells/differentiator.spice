@@ -19,7 +19,7 @@ xc15 FB VSS cap_cmim w=3.8u l=3.8u
 xc16 FB VSS cap_cmim w=3.8u l=3.8u
 
 * on follower
-xmon1 DON AMP mon1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 14 in parallel in the level-shift follower
+xmon1 DON AMP mon1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit, 14 in series against 70 in parallel in the level-shift follower
 xmon2 mon1 AMP mon2 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmon3 mon2 AMP mon3 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmon4 mon3 AMP mon4 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -41,8 +41,10 @@ xlimp1 lim1 VLIMP VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=
 xlimp2 lim2 VLIMP lim1 VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xlimp3 NTOP VLIMP lim2 VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xbypass NTOP RUN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, small leak beside the limit
-xdiode DON DON NTOP NTOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow and long for a low floor
-xcopy NCOPY DON NTOP NTOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to the diode
+xdiode1 diode1 DON NTOP VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two long units, wells on vdd, so the body effect cuts the floor
+xdiode2 DON DON diode1 VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcopy1 copy1 DON NTOP VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to the diode
+xcopy2 NCOPY DON copy1 VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xswon INT_ON RUN_N NCOPY INT_ON sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate low while running, well on int_on so no junction feeds it
 
 * on copy into settle
@@ -53,8 +55,8 @@ xset_top_off SET_TOP RUN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=
 xset_copy SETTLE DON SET_TOP SET_TOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the copy, gate on DON so that no switch floor loads the diode
 
 * level shift
-xfol VDDS AMP SHIFT VSS sg13_lv_nmos w=2.1u l=0.5u ng=14 as=0.408p ad=0.357p ps=7.84u pd=6.86u $ mon's unit, 14 in parallel
-xshift GOFF GOFF SHIFT SHIFT sg13_lv_pmos w=2.1u l=0.5u ng=14 as=0.408p ad=0.357p ps=7.84u pd=6.86u $ 14 units of 0.15/0.5 in parallel, well on its source like moff
+xfol VDDS AMP SHIFT VSS sg13_lv_nmos w=10.5u l=0.5u ng=70 as=1.836p ad=1.785p ps=35.28u pd=34.3u $ mon's unit, 70 in parallel, so the standing current is about a thousandth of the sink
+xshift GOFF GOFF SHIFT SHIFT sg13_lv_pmos w=10.5u l=0.5u ng=70 as=1.836p ad=1.785p ps=35.28u pd=34.3u $ 70 units of 0.15/0.5 in parallel, well on its source like moff
 xsink1 GOFF VAB sink1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sixteen short units like the vab generator
 xsink2 sink1 VAB sink2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsink3 sink2 VAB sink3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

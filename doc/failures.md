@@ -62,3 +62,51 @@ The first cut departs from the plan in the following places. Each departure is k
 | A 2 fF capacitor kicks INT from the request | a slow INT ramp at 10 pA gave requests that never reached a logic low |
 | RST is charged by a pFET from a NAND of the acknowledges | two series nFETs left RST too low at slow_cold to reset INT |
 | The EN inverter and the hold timer are a cell of their own (wake) | every block needs EN_N, RUN and RUN_N, and the timer is not part of any one channel |
+
+## Second cut: integrator, handshake and VREST replica
+
+Figures in this section are from the block benches `leak`, `trip` and `reqline` on the schematic, at typical, slow_cold and fast_hot in that order.
+
+**VLEAK generator collapsed at fast_hot.** The drain junction of each 0.15/4 um generator unit feeds about 0.3 pA into VLEAK at 70 C, most of the 0.4 pA bench current, so the leak at fast_hot fell to a fifth of its typical value. The generator is now four 0.15/4 um units at about 2.8 pA each (11.2 pA of bench current), and the pixel's leak device is one 0.15/28 um pFET, seven times a unit's length. The leak at INT = VREST + 35 mV is 1.25, 1.52 and 0.88 pA, and the floor ratio of generator and leak device is at most 0.019.
+
+**The leak grows with INT.** The pixel's leak device has INT as its source, so at VREST + 35 mV it carries 2.3 to 3.4 times the current of a unit of the same length, more when cold. The bench current is set for that ratio, not for a copy ratio of one.
+
+**Reset floor at fast_hot.** One 0.15/0.13 um reset device passed about 0.5 pA from VREST into INT at fast_hot. Two devices in series pass 0.19 pA, and with the trip input's gate current (0.20 pA) and the leak device's junction (0.22 pA) the integrator and trip stage together sink 0.10, 0.04 and 0.23 pA net from INT.
+
+**Request kick through INT.** The 2 fF capacitor from the request back into INT closed a regenerative loop through a picoampere node and stopped ngspice at slow_cold. It is replaced by a latch after the trip stage (an inverter and two cross-coupled NOR gates), set by the trip and cleared by RST or RUN_N. INT sees only the trip gates, the 5 fF request capacitor is gone, and a 0.1 mV/us ramp of INT gives a full request swing at every corner. A pixel now holds its request until it is acknowledged.
+
+**Trip offset of 12.5 mV.** The trip input is now a stack of eight 0.6/0.13 um units under a 0.6/4 um load, four times the area of the first cut. Over 20 mismatch samples at typical the trip is 52.0 mV with a sigma of 4.9 mV (41.5 to 59.1 mV).
+
+## Second cut: photoreceptor and differentiator
+
+Figures in this section are from the block benches `dcop`, `floors`, `loopgain` and `loopstep` on the schematic.
+
+**ON copy at its floor at fast_hot.** Mon's standing current at fast_hot (1.6 pA) lies below the V_GS = 0 floor of the long ON mirror diode, so the diode's V_SG collapses to a few millivolts and the copy conducts its own floor, 8 to 13 pA, into INT_ON. Narrower or longer mirror devices do not change this. A mirror whose supply was clamped 0.2 V under VDD, with its gate lifted by a pFET follower, cut the current to 2.4 pA at fast_hot but took the ON loop gain at typical and 10 nA down to -14 dB for lack of headroom above FB. Not fixed in this cut.
+
+**Bias generators below their floors.** The VAB, VLIMP and VLIMN generators and their pixel copies are now stacks of identical short units (sixteen 0.15/0.13 um nFETs for VAB at 100 pA, three 0.15/8 um pFETs for VLIMP). No nFET stack carrying 30 pA clears the floor rule at fast_hot, so the OFF limit (VLIMN) carries four times the ON limit current.
+
+**Fourteen-unit Moff stack leaked at fast_hot.** Moff is now one 0.15/7 um pFET with its well on FB, and both INT switches are 0.15/0.5 um pFETs with their well on INT and their gate low while running, so no gate at VDD faces a picoampere node.
+
+**DC balance search failed at slow_cold.** The FB sweeps of `dcop` stopped with 'trouble with dphoto' near the balance point. `dcop` and `loopstep` now let the loop settle from FB = 0.95 V in a transient under a light that ramps up after t = 0.
+
+**Settle copy loaded the ON diode.** The copy that steers the ON current into SETTLE during the hold had its gate switched through a pFET with an nFET to VSS. At fast_hot that nFET's floor (about 300 pA) flowed out of DON through the diode, so SETTLE saw 320 pA at zero input and the hold never ended. The settle copy now takes its gate from DON directly, with only its source switched, and RUN rises at fast_hot.
+
+## Second cut: wake-up hold and injector
+
+Figures in this section are from the block benches `hold` and `injleak` on the schematic.
+
+**Comparator collapse at fast_hot.** A 0.3/1 um pFET pair with its well on the tail let the tail fall to the input level at fast_hot. A long 0.15/4 um pair keeps the tail above the inputs.
+
+**Comparator bias raced the RUN latch.** The comparator bias was first cut by RUN_N, so the comparator lost its output drive while RUN was only half set. At fast_hot the latch stalled, and in the whole pixel ngspice stopped with 'timestep too small' at the RUN edge. The bias now follows EN alone, at a cost of about 1.5 nA while enabled at typical.
+
+**Idle injector units leaked into the sum node.** Units cut off by switches at V_GS = 0 passed their fast_hot floor into the sum node, which gave a code error of 77%. Idle units are now steered to VDD, and a pFET clamp driven by the enable holds the idle sum node below PD, because a floating sum node forward-biased the isolation device's drain into PD (-1.4 pA).
+
+**Isolation device tunnelled into PD.** The isolation gate now sits on a rail that tracks PD about 0.5 V above it when the injector is off, instead of at VDD. Leakage into PD with code 0 is 0.10, 0.04 and 0.40 pA at typical, slow_cold and fast_hot, and the code error 0.7, 0.1 and 3.3%.
+
+**Charge on a code edge.** Idle unit nodes sit near 0.65 V and fall to about 0.3 V when switched in, and the sum node is pulled to 0 V while EN is low, so a code or EN edge puts 1.2 to 1.9 fC into PD against 0.1 fC. Three attempts (cut-off units with a dummy, 4.1 to 6.0 fC; units steered to VDD with a rail capacitor, 2.9 to 4.9 fC; a sum clamp, a 0.4 um isolation device and an 18 pA unit, 1.2 to 1.9 fC) are recorded. Parking the idle nodes near PD needs a PD-level replica, which is not built.
+
+## Second cut: whole pixel
+
+**Operating point of the power-down start without rshunt.** With rshunt removed, the operating point at t = 0 failed at every corner, because PD, VDDS and FB are held only by femtoampere paths in power-down. Every whole-pixel run now starts from a power-on: the supplies and the light ramp up from 0 V in the first 5 us with all nodes at 0 V (uic), which is also the empty-C state, and EN rises at 100 us.
+
+**Timestep too small at the EN edge at slow_cold.** With EN rising 10 us after the power-on, the bench bias generators were still charging (VAB at 0.19 of its 0.30 V), and ngspice stopped at the EN breakpoint. EN now rises at 100 us.
