@@ -2,7 +2,7 @@
 
 MosaicPixel is an ON/OFF temporal-contrast event pixel for a wearable eye-tracking sensor on IHP SG13G2, built from sg13_lv transistors and cap_cmim capacitors. A logarithmic photoreceptor holds its photodiode at 0.3 V and adapts to the background light. A rectifying temporal differentiator in its feedback loop turns each change of log intensity into an ON or an OFF charge, which is integrated against a leak. When an integrator trips, the pixel raises its own ON or OFF request over a four-phase handshake and is reset for a refractory time. The pixel powers down between frames, wakes up through a hold, and carries a 3-bit test-current injector for light-free production test.
 
-This first cut is the whole pixel at transistor level with the receiver logic that answers it. Every figure below comes from the schematic, simulated in ngspice with the PDK's models.
+This second cut is the whole pixel at transistor level with the receiver logic that answers it, and the core (photoreceptor, differentiator and both integrators) drawn with the kit's PCells. Every figure in the results comes from the schematic, simulated in ngspice with the PDK's models, except the core's own row, which is simulated on the extracted layout. The results name the run that made them.
 
 ## Block diagram
 
@@ -21,15 +21,21 @@ This first cut is the whole pixel at transistor level with the receiver logic th
 
 | Block | Cell | Contents |
 |---|---|---|
-| Photoreceptor | cells/photoreceptor.spice | supply header, feedback follower Mfb, amplifier Mn with load Mp, 150 fF from FB to PD |
-| Differentiator | cells/differentiator.spice | C on FB, Mon and Moff with class-AB level shift, ON mirror, follower current limits, RUN switches |
-| Integrator | cells/integrator.spice | C_int, pFET leak to VREST, reset device (used for ON and OFF) |
-| Handshake | cells/handshake.spice | trip stage against VREST, request kick, open-drain request pull-downs, C_refr (used for ON and OFF) |
-| Wake-up hold | cells/wake.spice | EN inverter and the hold timer that gives RUN |
-| Injector | cells/injector.spice | unit sinks of weight 1, 2 and 4 behind a pFET isolation device |
-| Core | cells/core.spice | photoreceptor, differentiator and both integrators |
+| Photoreceptor | cells/photoreceptor.spice | supply header, feedback follower Mfb, amplifier Mn with load Mp, seven unit capacitors from FB to PD |
+| Differentiator | cells/differentiator.spice | sixteen unit capacitors on FB, Mon and Moff with a class-AB level shift of ratio 980, ON mirror, follower current limits, RUN switches, steering into SETTLE during the hold |
+| Integrator | cells/integrator.spice | one unit capacitor as C_int, a 0.15/28 um pFET leak to VREST, a two-device reset (used for ON and OFF) |
+| Handshake | cells/handshake.spice | trip stage of eight stacked units against VREST, request latch, open-drain request pull-downs, C_refr (used for ON and OFF) |
+| Wake-up hold | cells/wake.spice | EN inverter, minimum-hold timer, settle comparator on SETTLE against VSET, RUN latch |
+| Injector | cells/injector.spice | unit sinks of weight 1, 2 and 4 behind a pFET isolation device whose gate rail tracks PD |
+| Core | cells/core.spice | photoreceptor, differentiator and both integrators; drawn by layout/core.py |
 | Pixel | cells/pixel.spice | core, both handshakes, wake-up hold, injector |
 | Periphery | cells/periphery.spice | VPR replica, VREST replica with 1 pF, request-line pull-ups |
+
+The bench bias generators in benches/include (bias_loop, bias_handshake, bias_injector, bias_wake) are stacks of the same units as their pixel copies, each fed by one bench current.
+
+![The drawn core](doc/layout.png)
+
+The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gds). The capacitor array below the transistors holds C (16 units), the FB-to-PD capacitor (7 units) and both C_int (one unit each) in a common-centroid arrangement inside a ring of dummy units.
 
 ## Results
 
@@ -99,8 +105,13 @@ The project needs the sign-off tool `signoff`, ngspice 45 with the PDK's OSDI mo
 | Command | What it does |
 |---|---|
 | `make` | builds the receiver logic from source (build/receiver.vvp) and runs the function bench at typical, printing its figures |
-| `make test` | runs the measurement tests (pytest), the receiver's Icarus testbench and `signoff run signoff/mosaicpixel.toml`, then prints `signoff/pending` |
+| `make layout` | draws the core with layout/core.py under `$PYTHON_EXE` (build/gds/core.gds) |
+| `make test` | builds the logic and the drawn core, runs the measurement tests (pytest), the receiver's Icarus testbench, `signoff run signoff/mosaicpixel.toml` and `signoff run signoff/core.toml`, then prints `signoff/pending` |
 | `make sim BENCH=step CORNER=slow_cold` | runs one bench at one corner |
+| `make layout-png` | redraws doc/layout.png from the GDS |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives, with its table in build/crossings/results.md (recorded in doc/crossings.md) |
+
+`signoff/mosaicpixel.toml` holds every row of the specification and the project's block rows, on the schematic. `signoff/core.toml` is the drawn core's configuration of kind analog: DRC in the kit's deck, LVS, extraction and the core's own row on the extracted netlist, with a planted layout fault.
 
 CI runs `bash .ci/run`, which installs pytest and calls `make test`.
 
@@ -111,7 +122,8 @@ CI runs `bash .ci/run`, which installs pytest and calls `make test`.
 | cells/ | the pixel's blocks as hand-written SPICE subcircuits |
 | benches/ | ngspice benches; benches/include holds the photodiode model, bias generators, auto-acknowledge, shot noise and the receiver link |
 | rtl/ | the four-phase receiver in SystemVerilog and its d_cosim wrapper |
-| tools/ | event and waveform measurement code |
+| tools/ | event, waveform and threshold measurement code, and the crossings runner |
 | tests/ | tests of the measurement code and the receiver, test cases, planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review and the design failures |
+| layout/ | the KLayout script that draws the core |
+| signoff/ | the locked limits, the configurations and the pending list |
+| doc/ | the design review, the design failures, the crossing runs and the picture of the drawn core |
