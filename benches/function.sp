@@ -11,16 +11,16 @@ xrx vddb 0 clk rst_n req_row_n req_on_n req_off_n ack_row ack_on ack_off receive
 vclk clk 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 vrst rst_n 0 pwl(0 0 40u 0 40.01u {vdd})
 
-* 100 pA to 200 pA and back, five edges one millisecond apart from 1.5 ms
-vlight light 0 pwl(0 {iph} 1.5m {iph} 1.501m {2*iph} 2.5m {2*iph} 2.501m {iph} 3.5m {iph} 3.501m {2*iph}
-+ 4.5m {2*iph} 4.501m {iph} 5.5m {iph} 5.501m {2*iph})
+* 100 pA to 200 pA and back, five edges one millisecond apart from 11.5 ms
+vlight light 0 pwl(0 {iph} 11.5m {iph} 11.501m {2*iph} 12.5m {2*iph} 12.501m {iph} 13.5m {iph} 13.501m {2*iph}
++ 14.5m {2*iph} 14.501m {iph} 15.5m {iph} 15.501m {2*iph})
 vshot shot 0 1
 ven en_src 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u 6.5m uic
+.tran 5u 16.5m uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n) v(ack_on) v(ack_off)

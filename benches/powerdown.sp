@@ -2,7 +2,7 @@ power-down supply current of the pixel
 .include include/rig.spice
 .include include/autoack.spice
 .param iph=1e-8
-.param toff=1m
+.param toff=11m
 xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 
 vlight light 0 {iph}
@@ -11,13 +11,13 @@ vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u 5m uic
+.tran 5u 15m uic
 .control
 set num_threads=1
 save i(vpix) i(vbench)
 run
-meas tran ipix avg i(vpix) from=3m to=5m
-meas tran ibench avg i(vbench) from=3m to=5m
+meas tran ipix avg i(vpix) from=13m to=15m
+meas tran ibench avg i(vbench) from=13m to=15m
 let idd_na = -ipix*1e9
 let bench_na = -ibench*1e9
 echo "idd_na = $&idd_na"

@@ -13,13 +13,13 @@ vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u 4m uic
+.tran 5u 14m uic
 .control
 set num_threads=1
 save i(vpix) i(vbench) v(req_on_n) v(req_off_n)
 run
-meas tran ipix avg i(vpix) from=2m to=4m
-meas tran ibench avg i(vbench) from=2m to=4m
+meas tran ipix avg i(vpix) from=12m to=14m
+meas tran ibench avg i(vbench) from=12m to=14m
 let idd_na = -ipix*1e9
 let bench_na = -ibench*1e9
 echo "idd_na = $&idd_na"

@@ -2,7 +2,7 @@ photoreceptor loop ringing after a step at bright light
 .include include/rig.spice
 .include include/autoack.spice
 .param iph=1e-8 contrast=0.3
-.param tstep=1m
+.param tstep=11m
 xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 
 vlight light 0 pwl(0 {iph} {tstep} {iph} {tstep+1u} {iph*(1+contrast)})
@@ -12,7 +12,7 @@ vt1 test1_src 0 0
 vt2 test2_src 0 0
 
 * waveform benches print every microsecond, for the overshoot and the 2 mV settling
-.tran 1u 3m uic
+.tran 1u 13m uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n) v(pd)

@@ -4,7 +4,7 @@ step response of the whole pixel
 .param shot_light={iph*(1+max(contrast,0))}
 .include include/autoack.spice
 .param iph=1e-10 contrast=0.3
-.param tstep=3m
+.param tstep=13m
 xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 
 vlight light 0 pwl(0 {iph} {tstep} {iph} {tstep+1u} {iph*(1+contrast)})
@@ -14,7 +14,7 @@ vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u 8m uic
+.tran 5u {tstep+5m} uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n)

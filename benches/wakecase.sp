@@ -3,7 +3,7 @@ wake-up after a long power-down or a light change while off, then a step
 .include include/autoack.spice
 .param iph=1e-10 contrast=0.3
 .param toff=100m light_off=1e-10
-.param tdown=2m
+.param tdown=12m
 .param ton={tdown+toff} tstep={ton+500u} tend={tstep+3.1m}
 xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 

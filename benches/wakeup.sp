@@ -2,7 +2,7 @@ wake-up from power-down at 100 pA
 .include include/rig.spice
 .include include/autoack.spice
 .param iph=1e-10
-.param toff=2m ton=12m
+.param toff=12m ton=22m
 xack vddb 0 req_row_n req_on_n req_off_n ack_row ack_on ack_off autoack
 
 vlight light 0 {iph}
@@ -12,7 +12,7 @@ vt1 test1_src 0 0
 vt2 test2_src 0 0
 
 * waveform benches print every microsecond, for the overshoot and the 2 mV settling
-.tran 1u 15m uic
+.tran 1u 25m uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n) v(xpix.xco.fb) v(xpix.run) v(xpix.rst_on) v(xpix.rst_off) v(vrest) v(en)

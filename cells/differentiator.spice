@@ -48,11 +48,11 @@ xcopy2 NCOPY DON copy1 VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps
 xswon INT_ON RUN_N NCOPY INT_ON sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate low while running, well on int_on so no junction feeds it
 
 * on copy into settle
-* While running, the settle copy has its source at VSS under a gate near VDD, so its channel is
-* off hard. A switch on its gate would load DON with its floor during the hold.
-xset_top SET_TOP RUN NTOP NTOP sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, its floor costs the limit a few pA
-xset_top_off SET_TOP RUN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xset_copy SETTLE DON SET_TOP SET_TOP sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the copy, gate on DON so that no switch floor loads the diode
+* Only the settle copy's drain is switched. A source switched under a gate on DON kicked DON by
+* half a volt at the RUN edge, and the main copy then fired the ON channel.
+xset_copy1 set_copy1 DON NTOP VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to the main copy
+xset_copy2 SET_DRAIN DON set_copy1 VDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xset_switch SETTLE RUN SET_DRAIN SET_DRAIN sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ well on its source, so it passes the hold current a few tenths above SETTLE; long for a low floor while running
 
 * level shift
 xfol VDDS AMP SHIFT VSS sg13_lv_nmos w=10.5u l=0.5u ng=70 as=1.836p ad=1.785p ps=35.28u pd=34.3u $ mon's unit, 70 in parallel, so the standing current is about a thousandth of the sink

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = (0.08, 0.12, 0.16, 0.20, 0.24, 0.28, 0.34, 0.40, 0.50)
 NOMINAL_LIGHT = 1e-10
 EDGE = 1e-6
-START = 1e-3
+START = 11e-3
 
 
 @dataclass

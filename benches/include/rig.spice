@@ -13,8 +13,9 @@ vpix vdd 0 pwl(0 0 5u {vdd})
 vbench vddb 0 pwl(0 0 5u {vdd})
 vpower power 0 pwl(0 0 5u 1)
 
-* EN rises once the bench biases have settled from the power-on, which takes tens of us at slow_cold
-.param ten=100u
+* EN rises once the bench biases have settled from the power-on. The slowest line, VLEAK with
+* 1 pF at a few pA, takes about 3 ms.
+.param ten=10m
 
 * biases and periphery
 xbloop vddb 0 vrest vab vlimp vlimn bias_loop
