@@ -6,7 +6,8 @@ concrete cases through it by hand. Each finding below gives the failing case, it
 that was taken into the plan or the reason for none, and the bench or run that covers it. The
 figures come from the schematic (``signoff sim signoff/mosaicpixel.toml BENCH --corner CORNER``)
 at the corner named, unless the row says otherwise. A figure marked *open* misses its budget and
-stands in ``signoff/pending`` or in the pending rows of the project.
+stands in ``signoff/pending`` or in the pending rows of the project. The first three tables record
+the first cut; the second cut's repairs and their review follow them.
 
 First review
 ------------
@@ -227,3 +228,181 @@ under the row mismatch_quiet and A6 as the FB drift item.
      - minor
      - Corrected.
      - The text of the design failures and of the loop bias include.
+
+Second cut: repairs of the first cut's corner faults
+----------------------------------------------------
+
+Each repair is covered by a block bench that runs at typical, slow_cold and fast_hot as a row of the
+project's configuration. Figures are listed as typical / slow_cold / fast_hot, from the block benches
+on the schematic (``signoff sim``) after the last change of the cell, as handed back by each block's
+designer, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench and figure
+   * - R1
+     - The VAB, VLIMN and VLEAK generators were single long devices below their own V_GS = 0 floor at
+       fast_hot, so the standing current and the leak moved by factors of 5 to 10.
+     - blocking
+     - Generators and pixel copies are stacks of identical short units (VAB sixteen 0.15/0.13 um
+       nFETs at 100 pA, VLIMP three 0.15/8 um pFETs, VLIMN sixteen units at four times the ON limit,
+       VLEAK four 0.15/4 um pFETs at 2.8 pA each), and the ON mirror is two long units with their
+       wells on VDD.
+     - ``floors`` (row bias_floors, at most 0.1): floor_ratio_max 0.041 / 0.021 / 0.204, the ON mirror
+       being the worst at fast_hot (*open*). ``leak`` (row leak_floor): 0.0002 / 0.00001 / 0.019.
+   * - R2, P1
+     - The OFF path and the ON copy sourced 7 and 10 pA into the integrators at fast_hot, against a
+       leak of about 1 pA.
+     - blocking
+     - One long Moff with its well on FB, pFET INT switches with their wells on INT and no gate at
+       VDD beside INT, a level-shift ratio of 980 from identical units, a leak of 0.8 to 1.6 pA from
+       one bench current. The ON copy still conducts its floor at fast_hot, because Mon's standing
+       current lies below the mirror diode's floor.
+     - ``dcop`` (row zero_input_current, at most 0.13 pA): 0.48 / 0.27 / 5.05 pA into INT_ON and
+       0.056 / 0.044 / 0.130 pA into INT_OFF (*open* for INT_ON). ``leak`` (rows leak_current,
+       integrator_sources): leak 1.25 / 1.52 / 0.88 pA, net sources -0.10 / -0.04 / -0.23 pA.
+       ``restcur`` (row rest_current) at every corner.
+   * - R3
+     - INT_ON rested 45 mV above VREST with the trip at 52 mV and a trip offset sigma of 12.5 mV, so
+       a third of the mismatch samples fired under constant light; rshunt fed about 1 pA into the
+       follower stacks.
+     - blocking
+     - rshunt removed; every whole-pixel run starts from a power-on with all nodes at 0 V. The trip
+       input is a stack of eight 0.6/0.13 um units, four times the area.
+     - ``trip`` (rows trip_level, trip_offset): trip 52.5 / 43.9 / 60.6 mV, sigma 4.9 mV over 20
+       samples at typical. ``mismatch`` prints each sample's margin between the INT peak and its trip.
+   * - R4
+     - The held-charge gains put the ON threshold at 0.5 to 5% and the OFF threshold at 26 to 60%.
+     - blocking
+     - Balanced charge paths into equal C_int; the threshold is measured.
+     - ``threshold`` (stretch rows threshold_nominal and threshold_flatness): ON and OFF thresholds
+       at 10 pA, 100 pA and 10 nA from a staircase of steps in one run per light.
+   * - R5
+     - AMP rested 44 mV under the supply at slow_cold and 10 nA.
+     - blocking
+     - Not fixed. Lowering FB by about 120 mV at slow_cold would take the OFF headroom at fast_hot
+       under 3 UT, where it has 3 mV to spare.
+     - ``dcop`` (rows amp_headroom, off_headroom, pd_level): AMP headroom 460 / 81 / 850 mV
+       (*open* at slow_cold), OFF headroom 4.07 / 6.02 / 3.11 UT, PD error 3.4 / 6.1 / 6.0 mV.
+   * - R6
+     - The request kick into INT stopped ngspice at slow_cold; per-bench time steps and a 5 fF request
+       capacitor had been chosen so that ngspice finished.
+     - blocking
+     - A request latch after the trip stage regenerates on its own nodes; every whole-pixel bench has
+       the same options and the same 5 us print step (1 us for the two waveform benches). ngspice
+       still stops at the RUN edge and at some request edges at slow_cold and fast_hot (design
+       failures, 'Timestep too small at events and at the RUN edge').
+     - ``trip``: a full four-phase cycle at every corner (cycle 0.72 / 0.70 / 0.73 us, request swing
+       1.00 of the supply). Whole-pixel benches at every corner (*open*: not measured where ngspice
+       stops).
+   * - R7, P2
+     - A fixed hold ended before FB settled, so an event followed every wake-up.
+     - blocking
+     - The differentiator steers its ON copy and OFF current into SETTLE during the hold, and the
+       wake cell ends the hold when that current falls under a reference from VSET, with a timer as
+       a minimum. FB drag in power-down (A6) is not reduced.
+     - ``hold`` (rows hold_release, hold_minimum): release at 9.7 / 9.0 / 12.2 pA, minimum hold 103 /
+       79 / 66 us. ``wakeup`` and ``wakecase`` at every corner.
+   * - R8, P3
+     - The injector's isolation device tunnelled 1.9 pA into PD at fast_hot and passed 44% of code 7
+       at slow_cold; the OFF phase margin was 52 degrees.
+     - major
+     - The isolation gate sits on a rail that tracks PD when the injector is off; idle units are
+       steered to VDD; the unit is 18 pA against the device's 415 pA at slow_cold. The loop-gain
+       bench settles one closed loop and breaks it for the AC only.
+     - ``injleak`` (rows injector_*): code-0 leak 0.10 / 0.04 / 0.40 pA, code error 0.7 / 0.1 / 3.3%,
+       code-edge charge 1.4 / 1.2 / 1.9 fC (*open*, at most 0.1 fC). ``loopgain`` (row
+       loop_phase_margin): 70.7 degrees at typical and 93.3 at fast_hot; not measured at slow_cold
+       (*open*).
+   * - P4
+     - The thread time of the whole sign-off exceeds 120 minutes.
+     - major
+     - Shot-noise hold of 20 us up to 100 pA, a mismatch window of 3 ms with each sample's margin, a
+       threshold staircase in one run per light, faults aimed at short benches.
+     - The README's run-time table from the clean-clone CI run.
+   * - P5
+     - A dropped C_int unit would move no row, because restcur holds INT from a source.
+     - major
+     - The drawn core has its own row, the rise of INT_ON for a known charge drawn out of FB, with a
+       planted layout fault that drops the INT_ON unit.
+     - ``signoff run signoff/core.toml``: DRC, LVS and the row at every corner on the extracted core,
+       and the fault caught.
+
+Review of the second cut
+------------------------
+
+The second cut's changes to the architecture were reviewed by a reviewer who had no part in them, by
+reading the committed cells and by short ngspice runs of its own on a copy of the project, at the
+commit before the settle-copy change. S1 and S2 are fixed; the others stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench and figure
+   * - S1
+     - When RUN rose, the settle copy's source and well were switched from VDD to VSS under a gate on
+       DON. At typical and 10 pA DON fell from 1.15 to 0.50 V, the main copy passed 14 pA into INT_ON
+       for 150 us and the ON channel fired; ``wakeup`` gave 2 ON events and a ready time of 558 us.
+     - blocking
+     - Fixed: the settle copy keeps its source on NTOP and only its drain is switched.
+     - ``wakeup`` and ``wakecase`` at every corner.
+   * - S2
+     - With 1 pF on each bench bias line, VSET, VREFR and VLEAK were still settling when EN rose at
+       100 us (VSET at 6 mV of its 0.30 V at slow_cold; the leak 1.1 to 2.7 times its settled value in
+       the first windows).
+     - major
+     - Fixed: EN rises 10 ms after the power-on, and every window of the whole-pixel benches moved
+       with it.
+     - Every whole-pixel bench.
+   * - S3
+     - A fixed settle reference of 15 pA leaves an FB error that grows as 1/I: at typical and 10 pA the
+       hold ended with FB 9.8 mV from its final value, more than a 30% step moves it.
+     - major
+     - Not fixed: a reference of a few times the standing current, or a requirement that SETTLE stay
+       under the reference for one input time constant.
+     - Wake-up from an empty C at 10 pA (``step`` at 10 pA, 3 ms after EN).
+   * - S4
+     - At fast_hot 9.3 to 9.6 pA flows into SETTLE with the loop settled, against the 15 pA reference,
+       which leaves about 17 mV against an estimated comparator offset of 7 to 10 mV.
+     - major
+     - Not fixed: follows the ON mirror's floor (R2).
+     - ``hold`` with mismatch samples at fast_hot (not built).
+   * - S5
+     - AMP at slow_cold and 10 nA rests 63.5 mV under the 1.08 V supply.
+     - blocking
+     - Not fixed (R5).
+     - ``dcop`` row amp_headroom.
+   * - S6
+     - At fast_hot 7.5 to 7.7 pA flowed into INT_ON and 0.83 to 0.88 pA into INT_OFF, with Mon and Moff
+       at 2.3 to 3.2 times the target standing current.
+     - blocking
+     - Partly fixed by the level-shift ratio of 980 (INT_OFF 0.13 pA); INT_ON open (R2).
+     - ``dcop`` row zero_input_current.
+   * - S7
+     - The OFF headroom at fast_hot and 10 pA was 2.90 UT against 3 UT.
+     - minor
+     - Fixed by the level-shift change: 3.11 UT.
+     - ``dcop`` row off_headroom.
+   * - S8
+     - At slow_cold and 10 pA the loop is still settling 2.9 ms after EN, so a step 3 ms after EN lands
+       in the hold.
+     - major
+     - Not fixed: the step bench does not check that RUN has risen before its step.
+     - ``step`` at slow_cold (not measured while ngspice stops at the RUN edge).
+   * - S9
+     - At slow_cold two of 20 trip samples set the latch without the trip node crossing half the
+       supply, so ``trip_mv`` is not measured there.
+     - minor
+     - Not fixed: take the offset from the row request or the latch's set node.
+     - ``trip`` row trip_offset at typical only.

@@ -110,3 +110,9 @@ Figures in this section are from the block benches `hold` and `injleak` on the s
 **Operating point of the power-down start without rshunt.** With rshunt removed, the operating point at t = 0 failed at every corner, because PD, VDDS and FB are held only by femtoampere paths in power-down. Every whole-pixel run now starts from a power-on: the supplies and the light ramp up from 0 V in the first 5 us with all nodes at 0 V (uic), which is also the empty-C state, and EN rises at 100 us.
 
 **Timestep too small at the EN edge at slow_cold.** With EN rising 10 us after the power-on, the bench bias generators were still charging (VAB at 0.19 of its 0.30 V), and ngspice stopped at the EN breakpoint. EN now rises at 100 us.
+
+**Settle copy kicked DON at the RUN edge.** The copy that steers the ON current into SETTLE during the hold had its source and well switched from NTOP to VSS when RUN rose, under a gate on DON. At typical and 10 pA this pulled DON from 1.15 to 0.50 V, and the main copy then passed about 14 pA into INT_ON for 150 us, which fired the ON channel after every wake-up (two ON events and a ready time of 558 us in `wakeup`). The settle copy now keeps its source on NTOP, and a long pFET with its well on its source switches its drain.
+
+**Bench biases still moving at EN.** With 1 pF on each bench bias line and currents of a few picoamperes, VSET took about 5 ms to settle at slow_cold, VREFR about 1 ms and VLEAK about 3 ms. With EN at 100 us the first hold ended when VSET caught up with SETTLE, not when the loop settled, and the leak in the first milliseconds was up to 2.7 times its settled value. EN now rises 10 ms after the power-on, and every window of the whole-pixel benches moved with it.
+
+**Timestep too small at events and at the RUN edge.** At slow_cold and fast_hot, and now and then at typical, ngspice stops with 'timestep too small, trouble with dphoto-instance' at the RUN edge or when a request latch sets. The photodiode node itself barely moves there. Three attempts are recorded, none of which removed it: other convergence settings in one set of options for every bench (gmin 1e-14, abstol 1e-14 and 1e-12, reltol 1e-3, itl4 100, method trap), each still stopped within 0.2 ms of the same time; a shunt capacitance on every node (cshunt of 1 aF and 0.1 fF), which stopped at the same edges; and the photodiode junction replaced by a linear capacitor beside a diode without junction capacitance, which also stopped. With the photodiode replaced by a 50 fF capacitor and no diode at all, the slow_cold step run completed, so the diode's convergence test fails while the rest of the circuit converges. Not fixed. Each affected run stands as not measured in the pending list.
