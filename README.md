@@ -39,45 +39,74 @@ The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gd
 
 ## Results
 
-The figures below come from the schematic, in the `signoff run signoff/mosaicpixel.toml` that `bash .ci/run` made on a clean clone of this revision (8 cores). A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped (operating point failed or timestep too small). Every row that is not met at every corner stands in `signoff/pending`. The spice option rshunt=1e13, which the power-down operating points needed, adds about 1 pA through the inner nodes of each follower stack (design review A1), so the rest levels of the integrators are higher than the circuit alone would give.
+The figures below come from the schematic, in one whole `signoff run signoff/mosaicpixel.toml` of this revision on 8 cores (a worktree of the commit before the pending list and the fault patch were brought up to date, which change no circuit or bench), except the core's row, which comes from the extracted layout in `signoff run signoff/core.toml`. A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped with 'timestep too small' (at the RUN edge or at a request edge) or an operating point failed. Every row that is not met at every corner stands in `signoff/pending`, with its best figure.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| step_detect | at least 1 event | 0 (10 pA, -30%); 1 to 3 elsewhere | n/m | 21 | open |
-| step_no_wrong_sign | at most 0 events | 0 | n/m | 23 | open |
-| constant_quiet | at most 0 events | 0 | n/m | 91 (1 nA n/m) | open |
+| step_detect | at least 1 event | 0 (+30% at 10 pA); 1 elsewhere | n/m | n/m | open |
+| step_no_wrong_sign | at most 0 events | 0 | n/m | n/m | open |
+| constant_quiet | at most 0 events | 0 | 0 (100 pA), n/m elsewhere | n/m | open |
 | settle_slow_cold | at most 0 events | (slow_cold only) | n/m | (slow_cold only) | open |
-| loop_overshoot | at most 20% | 0.0008% | n/m | 2.2% | open |
-| wakeup_time | at most 500 us | 544 us | 206 us | never ready | open |
-| wakeup_quiet | at most 0 events | 1 | 0 | 25 | open |
-| powerdown_current | at most 20 nA at 70 C | 2.1 nA | 0.62 nA (dark at 1.08 V n/m) | 9.5 nA (dark at 1.08 V n/m) | open |
-| quiescent_current | at most 100 nA | 64.4 nA (10 nA), 54.1 nA (10 pA) | (typical only) | (typical only) | met |
-| mismatch_quiet | at most 0 events, 20 samples | 18 events (6 of 19 samples fire, 1 n/m) | | | open |
-| mismatch_fire_on | at least 1 event, 20 samples | 2 (fewest of 19, 1 n/m) | | | open |
-| mismatch_fire_off | at least 1 event, 20 samples | 1 (fewest of 19, 1 n/m) | | | open |
+| loop_overshoot | at most 20% | 15.8% | n/m | n/m | open |
+| wakeup_time | at most 500 us | n/m | 261 us | n/m | open |
+| wakeup_quiet | at most 0 events | n/m | 0 | n/m | open |
+| powerdown_current | at most 20 nA at 70 C | 12.3 nA (10 nA, 1.32 V) | 10.7 nA (10 nA, 1.32 V) | 19.6 nA (10 nA, 1.32 V) | met |
+| quiescent_current | at most 100 nA | 61.9 nA (10 nA), 53.4 nA (10 pA) | (typical only) | (typical only) | met |
+| mismatch_quiet | at most 0 events, 20 samples | 0 in 19 samples, margin at least 8.6 mV; 1 n/m | | | open |
+| mismatch_fire_on | at least 1 event, 20 samples | at least 1 in 19 samples; 1 n/m | | | open |
+| mismatch_fire_off | at least 1 event, 20 samples | at least 1 in 19 samples; 1 n/m | | | open |
 | function_typical | at least 4 edges | 5 of 5 | (typical only) | (typical only) | met |
-| function_corners | at least 4 edges | 5 of 5 | 5 of 5 | 0 | open |
-| latency_low_light (stretch) | at most 100 us | 169 us (+30%), no event (-30%) | n/m | 17 to 187 us | stretch, missed |
-| wake_step_detect (project) | at least 1 event | 1 (-30%), 3 (+30%) | n/m | 23 to 24 | open |
-| wake_step_no_wrong_sign (project) | at most 0 events | 0 | n/m | 34 | open |
+| function_corners | at least 4 edges | 5 of 5 | 5 of 5 | 3 | open |
+| latency_low_light (stretch) | at most 100 us | 445 us (-30%), no event (+30%) | n/m | n/m | stretch, missed |
+| threshold_nominal, threshold_flatness (stretch) | 15 to 25%; at most 30% | not finished in 10 min | n/m | n/m | stretch, not measured |
 
-The self-test, threshold, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`.
+Rows of the project at every corner (block benches and whole-pixel cases):
 
-Run time of `bash .ci/run` on a clean clone of this revision with an empty HOME (8 cores), as the sum over each bench's runs of one thread each and its longest single run:
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| wake_step_detect, wake_step_no_wrong_sign | at least 1, at most 0 | 1 to 2, 0 | n/m | n/m | open |
+| wake_long_off_quiet, _step, _wrong | 0, at least 1, 0 | 0, 1, 0 | n/m | 0, 0, 3 | open |
+| wake_dimmed_quiet, _step, _wrong | 0, at least 1, 0 | 0, 2, 0 | n/m | n/m | open |
+| rest_current | 0.5 to 2 | n/m | n/m | -1.54 (OFF channel) | open |
+| bias_floors | at most 0.1 | 0.0094 | n/m | 0.151 | open |
+| zero_input_current | at most 0.13 pA | 0.29 pA | n/m | 3.84 pA | open |
+| amp_headroom | at least 200 mV | 460 mV | n/m | 850 mV | open |
+| off_headroom | at least 3 UT | 4.07 | n/m | 3.11 | open |
+| pd_level | at most 50 mV | 3.4 mV | n/m | 6.0 mV | open |
+| loop_phase_margin | at least 60 degrees | n/m | n/m | n/m | open |
+| leak_current | 0.8 to 1.6 pA | 1.25 | 1.52 | 0.88 | met |
+| leak_floor, integrator_sources | at most 0.1; at most 0.13 pA | met | met | met | met |
+| trip_level, trip_offset | 40 to 65 mV; sigma at most 6 mV | 52.5 mV, sigma 4.9 mV | 43.9 mV | 60.6 mV | met |
+| request_swing, vrest_level, vrest_kick, request_line_rest | | met | met | met | met |
+| hold_release, hold_minimum | 5 to 20 pA; 40 to 150 us | met | met | met | met |
+| injector_code0_leak, _en_low_leak, _code_error | at most 0.5 pA, 0.5 pA, 10% | met | met | 0.40 pA, 0.09 pA, 3.3% | met |
+| injector_code_edge | at most 0.1 fC | 1.39 fC | 1.18 fC | 1.90 fC | open |
+| core_int_rise (signoff/core.toml, extracted) | 5% windows | 29.7 mV | 46.0 mV | 69.2 mV | met |
+
+The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 360 fF of extracted wiring, the core row at every corner, and the planted layout fault caught.
+
+Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, as the sum over each bench's runs of their wall time (eight runs at once, so each run's figure includes the load of the others) and its longest single run. The whole run took 60 minutes, and the planted fault reruns function at typical on top of it. The clean-clone run of `bash .ci/run` that this table should come from was started at the end of the session and did not finish before it, so its times are not recorded here.
 
 | Bench | Runs | Thread time | Longest run |
 |---|---|---|---|
-| step | 18 | 83 min | 12.8 min |
-| constant | 12 | 65 min | 18.9 min |
-| ringing | 6 | 10 min | 4.9 min |
-| wakeup | 3 | 10 min | 7.2 min |
-| powerdown | 12 | 8 min | 1.6 min |
-| quiescent | 2 | 1.5 min | 0.8 min |
-| mismatch | 20 | 61 min | 7.1 min |
-| function | 3 | 24 min | 10.6 min |
-| total | 76 | 262 min | |
+| mismatch | 20 | 100 min | 9.2 min |
+| step | 18 | 86 min | 8.7 min |
+| function | 3 | 74 min | 25.6 min |
+| constant | 12 | 49 min | 6.7 min |
+| wakecase | 6 | 29 min | 7.9 min |
+| ringing | 6 | 24 min | 4.4 min |
+| powerdown | 12 | 20 min | 2.6 min |
+| wakeup | 3 | 19 min | 8.2 min |
+| injleak | 3 | 14 min | 4.7 min |
+| threshold | 3 | 8 min (typical stopped at its 10 minute limit) | 5.3 min |
+| quiescent | 2 | 7 min | 4.7 min |
+| trip (with 20 mismatch samples) | 23 | 6 min | 0.4 min |
+| floors | 3 | 5 min | 4.1 min |
+| loopgain | 3 | 5 min | 2.6 min |
+| reqline, hold, restcur, dcop, leak | 21 | 7 min | 0.9 min |
+| total | 138 | 454 min | |
 
-Most of the time goes to fast_hot, where the pixel fires continuously, and no run stays under the 60 s that the design review budgets for one transient. The planted fault took another 5.7 min, and the whole of `.ci/run` took 45 min.
+Most of the time goes to the 10 ms power-down that every whole-pixel run now starts with and to the function bench's receiver clock, and the total is far over the budget below. The budget stands, and the overrun is in the pending list.
 
 ## Simulation budget
 
