@@ -39,7 +39,7 @@ The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gd
 
 ## Results
 
-The figures below come from the schematic, in one whole `signoff run signoff/mosaicpixel.toml` of this revision on 8 cores (a worktree of the commit before the pending list and the fault patch were brought up to date, which change no circuit or bench), except the core's row, which comes from the extracted layout in `signoff run signoff/core.toml`. A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped with 'timestep too small' (at the RUN edge or at a request edge) or an operating point failed. Every row that is not met at every corner stands in `signoff/pending`, with its best figure.
+The figures below come from the schematic, in one whole `signoff run signoff/mosaicpixel.toml` of this revision on 8 cores (a worktree of the commit before the pending list, the fault patch and two bench settings, a longer time limit for function and the sign of source_pa judged as printed, were brought up to date; none of them changes a circuit, deck or stimulus), except the core's row, which comes from the extracted layout in `signoff run signoff/core.toml`. A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped with 'timestep too small' (at the RUN edge or at a request edge) or an operating point failed. Every row that is not met at every corner stands in `signoff/pending`, with its best figure.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
