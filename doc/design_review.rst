@@ -233,9 +233,9 @@ Second cut: repairs of the first cut's corner faults
 ----------------------------------------------------
 
 Each repair is covered by a block bench that runs at typical, slow_cold and fast_hot as a row of the
-project's configuration. Figures are listed as typical / slow_cold / fast_hot, from the block benches
-on the schematic (``signoff sim``) after the last change of the cell, as handed back by each block's
-designer, unless the row names another run.
+project's configuration. Figures are listed as typical / slow_cold / fast_hot, from the whole
+``signoff run signoff/mosaicpixel.toml`` of this revision on the schematic (the run behind the README's
+results), unless the row names a block run by the cell's designer. n/m marks a run that gave no figure.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +254,7 @@ designer, unless the row names another run.
        nFETs at 100 pA, VLIMP three 0.15/8 um pFETs, VLIMN sixteen units at four times the ON limit,
        VLEAK four 0.15/4 um pFETs at 2.8 pA each), and the ON mirror is two long units with their
        wells on VDD.
-     - ``floors`` (row bias_floors, at most 0.1): floor_ratio_max 0.041 / 0.021 / 0.204, the ON mirror
+     - ``floors`` (row bias_floors, at most 0.1): floor_ratio_max 0.0094 / n/m / 0.151, the ON mirror
        being the worst at fast_hot (*open*). ``leak`` (row leak_floor): 0.0002 / 0.00001 / 0.019.
    * - R2, P1
      - The OFF path and the ON copy sourced 7 and 10 pA into the integrators at fast_hot, against a
@@ -264,10 +264,11 @@ designer, unless the row names another run.
        VDD beside INT, a level-shift ratio of 980 from identical units, a leak of 0.8 to 1.6 pA from
        one bench current. The ON copy still conducts its floor at fast_hot, because Mon's standing
        current lies below the mirror diode's floor.
-     - ``dcop`` (row zero_input_current, at most 0.13 pA): 0.48 / 0.27 / 5.05 pA into INT_ON and
-       0.056 / 0.044 / 0.130 pA into INT_OFF (*open* for INT_ON). ``leak`` (rows leak_current,
-       integrator_sources): leak 1.25 / 1.52 / 0.88 pA, net sources -0.10 / -0.04 / -0.23 pA.
-       ``restcur`` (row rest_current) at every corner.
+     - ``dcop`` (row zero_input_current, at most 0.13 pA): 0.29 / n/m / 3.84 pA, the ON channel being
+       the worse (*open*); the OFF channel's share was 0.056 / 0.044 / 0.130 pA in its designer's block
+       run. ``leak`` (rows leak_current, integrator_sources): leak 1.25 / 1.52 / 0.88 pA, net sources
+       -0.10 / -0.04 / -0.23 pA. ``restcur`` (row rest_current): n/m / n/m / -1.54, the OFF channel a
+       net source at fast_hot (*open*).
    * - R3
      - INT_ON rested 45 mV above VREST with the trip at 52 mV and a trip offset sigma of 12.5 mV, so
        a third of the mismatch samples fired under constant light; rshunt fed about 1 pA into the
@@ -288,8 +289,10 @@ designer, unless the row names another run.
      - blocking
      - Not fixed. Lowering FB by about 120 mV at slow_cold would take the OFF headroom at fast_hot
        under 3 UT, where it has 3 mV to spare.
-     - ``dcop`` (rows amp_headroom, off_headroom, pd_level): AMP headroom 460 / 81 / 850 mV
-       (*open* at slow_cold), OFF headroom 4.07 / 6.02 / 3.11 UT, PD error 3.4 / 6.1 / 6.0 mV.
+     - ``dcop`` (rows amp_headroom, off_headroom, pd_level): AMP headroom 460 / n/m / 850 mV, OFF
+       headroom 4.07 / n/m / 3.11 UT, PD error 3.4 / n/m / 6.0 mV. The dcop operating point fails at
+       slow_cold in the sign-off run; its designer's block run gave 81 mV of AMP headroom there
+       (*open*), 6.02 UT and 6.1 mV.
    * - R6
      - The request kick into INT stopped ngspice at slow_cold; per-bench time steps and a 5 fF request
        capacitor had been chosen so that ngspice finished.
@@ -307,8 +310,9 @@ designer, unless the row names another run.
      - The differentiator steers its ON copy and OFF current into SETTLE during the hold, and the
        wake cell ends the hold when that current falls under a reference from VSET, with a timer as
        a minimum. FB drag in power-down (A6) is not reduced.
-     - ``hold`` (rows hold_release, hold_minimum): release at 9.7 / 9.0 / 12.2 pA, minimum hold 103 /
-       79 / 66 us. ``wakeup`` and ``wakecase`` at every corner.
+     - ``hold`` (rows hold_release, hold_minimum): release at 9.8 / 9.1 / 12.4 pA, minimum hold 103 /
+       79 / 66 us. ``wakeup``: ready 261 us at slow_cold with no event, n/m at typical and fast_hot.
+       ``wakecase`` met at typical, n/m at slow_cold, 3 wrong-sign events at fast_hot (*open*).
    * - R8, P3
      - The injector's isolation device tunnelled 1.9 pA into PD at fast_hot and passed 44% of code 7
        at slow_cold; the OFF phase margin was 52 degrees.
@@ -318,14 +322,14 @@ designer, unless the row names another run.
        bench settles one closed loop and breaks it for the AC only.
      - ``injleak`` (rows injector_*): code-0 leak 0.10 / 0.04 / 0.40 pA, code error 0.7 / 0.1 / 3.3%,
        code-edge charge 1.4 / 1.2 / 1.9 fC (*open*, at most 0.1 fC). ``loopgain`` (row
-       loop_phase_margin): 70.7 degrees at typical and 93.3 at fast_hot; not measured at slow_cold
-       (*open*).
+       loop_phase_margin): n/m at every corner in the sign-off run (*open*); its designer's block run
+       gave 70.7 degrees at typical and 93.3 at fast_hot.
    * - P4
      - The thread time of the whole sign-off exceeds 120 minutes.
      - major
      - Shot-noise hold of 20 us up to 100 pA, a mismatch window of 3 ms with each sample's margin, a
        threshold staircase in one run per light, faults aimed at short benches.
-     - The README's run-time table from the clean-clone CI run.
+     - The README's run-time table: 60 minutes on 8 cores and 454 minutes of run time (*open*).
    * - P5
      - A dropped C_int unit would move no row, because restcur holds INT from a source.
      - major
