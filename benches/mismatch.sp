@@ -16,7 +16,7 @@ vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u {tend} uic
+.tran 20u {tend} uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n) v(xpix.int_on) v(xpix.int_off) v(vrest)

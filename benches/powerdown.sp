@@ -11,7 +11,7 @@ vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u 15m uic
+.tran 20u 15m uic
 .control
 set num_threads=1
 save i(vpix) i(vbench)

@@ -12,7 +12,7 @@ vt1 test1_src 0 0
 vt2 test2_src 0 0
 
 * waveform benches print every microsecond, for the overshoot and the 2 mV settling
-.tran 1u 25m uic
+.tran 5u 25m uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n) v(xpix.xco.fb) v(xpix.run) v(xpix.rst_on) v(xpix.rst_off) v(vrest) v(en)

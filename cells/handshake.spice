@@ -30,9 +30,9 @@ xrequest_p3 request idle request_mid2 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.
 xrequest_n1 request idle VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xrequest_n2 request RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xrequest_n3 request RUN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-cset set VSS 0.3f $ wire estimate
-cidle idle VSS 0.3f $ wire estimate
-crequest request VSS 0.5f $ wire estimate, to both pull-down gates
+cset set VSS 1f $ wire estimate, about 10 um of local metal
+cidle idle VSS 1f $ wire estimate, about 10 um of local metal
+crequest request VSS 1f $ wire estimate, to both pull-down gates
 
 * line pull-downs
 xrow REQ_ROW_N request VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shortest length has the lowest off current, tens of uA when on

@@ -78,7 +78,7 @@ vt0 test0_src 0 0
 vt1 test1_src 0 0
 vt2 test2_src 0 0
 
-.tran 5u {staircase.stop:.9g} uic
+.tran 20u {staircase.stop:.9g} uic
 .control
 set num_threads=1
 save v(req_on_n) v(req_off_n)

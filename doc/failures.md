@@ -81,7 +81,7 @@ Figures in this section are from the block benches `leak`, `trip` and `reqline` 
 
 Figures in this section are from the block benches `dcop`, `floors`, `loopgain` and `loopstep` on the schematic.
 
-**ON copy at its floor at fast_hot.** Mon's standing current at fast_hot (1.6 pA) lies below the V_GS = 0 floor of the long ON mirror diode, so the diode's V_SG collapses to a few millivolts and the copy conducts its own floor, 8 to 13 pA, into INT_ON. Narrower or longer mirror devices do not change this. A mirror whose supply was clamped 0.2 V under VDD, with its gate lifted by a pFET follower, cut the current to 2.4 pA at fast_hot but took the ON loop gain at typical and 10 nA down to -14 dB for lack of headroom above FB. Not fixed in this cut.
+**ON copy at its floor at fast_hot.** Mon's standing current at fast_hot (1.6 pA) lies below the V_GS = 0 floor of the long ON mirror diode, so the diode's V_SG collapses to a few millivolts and the copy conducts its own floor, 8 to 13 pA, into INT_ON. Narrower or longer mirror devices do not change this. A mirror whose supply was clamped 0.2 V under VDD, with its gate lifted by a pFET follower, cut the current to 2.4 pA at fast_hot but took the ON loop gain at typical and 10 nA down to -14 dB for lack of headroom above FB. Not fixed in this cut. The three recorded attempts are the cascoded mirror, the clamped mirror and the two stacked 0.15/8 um units with wells on VDD (3.8 to 5 pA into INT_ON). A proportional mirror copies max(standing current, diode floor) into INT, so both must stay under a third of the leak, about 0.4 pA at fast_hot. A 0.15 um wide pFET floors near 3 pA per 8 um of length at fast_hot, so the diode would need about 60 um of length, some 9 um2 of gate per device and over 100 fF on the mirror node, against the 15 fF (3% of C) that keeps the mirror from delaying the charge. The row is held out of reach of this mirror, and the ON channel fires under constant light at fast_hot.
 
 **Bias generators below their floors.** The VAB, VLIMP and VLIMN generators and their pixel copies are now stacks of identical short units (sixteen 0.15/0.13 um nFETs for VAB at 100 pA, three 0.15/8 um pFETs for VLIMP). No nFET stack carrying 30 pA clears the floor rule at fast_hot, so the OFF limit (VLIMN) carries four times the ON limit current.
 
@@ -115,4 +115,6 @@ Figures in this section are from the block benches `hold` and `injleak` on the s
 
 **Bench biases still moving at EN.** With 1 pF on each bench bias line and currents of a few picoamperes, VSET took about 5 ms to settle at slow_cold, VREFR about 1 ms and VLEAK about 3 ms. With EN at 100 us the first hold ended when VSET caught up with SETTLE, not when the loop settled, and the leak in the first milliseconds was up to 2.7 times its settled value. EN now rises 10 ms after the power-on, and every window of the whole-pixel benches moved with it.
 
-**Timestep too small at events and at the RUN edge.** At slow_cold and fast_hot, and now and then at typical, ngspice stops with 'timestep too small, trouble with dphoto-instance' at the RUN edge or when a request latch sets. The photodiode node itself barely moves there. Three attempts are recorded, none of which removed it: other convergence settings in one set of options for every bench (gmin 1e-14, abstol 1e-14 and 1e-12, reltol 1e-3, itl4 100, method trap), each still stopped within 0.2 ms of the same time; a shunt capacitance on every node (cshunt of 1 aF and 0.1 fF), which stopped at the same edges; and the photodiode junction replaced by a linear capacitor beside a diode without junction capacitance, which also stopped. With the photodiode replaced by a 50 fF capacitor and no diode at all, the slow_cold step run completed, so the diode's convergence test fails while the rest of the circuit converges. Not fixed. Each affected run stands as not measured in the pending list.
+**Timestep too small at events and at the RUN edge.** At slow_cold, and before the latch estimates below also at fast_hot, ngspice stops with 'timestep too small' within about 1 ms after EN. Waveforms saved up to the failing point show a request latch starting to set on a slow fall of its trip node, and the time step then falls from about 0.2 us to the minimum without one converged point. The instance named in the message is not the cause: with the photodiode replaced by a plain capacitor the same run stops at the same time with 'trouble with node vab'. Four attempts are recorded. (1) Convergence settings in one set of options for every bench: gmin 1e-14 and 1e-13, abstol 1e-14 and 1e-12, reltol 1e-3, vntol 1e-5, chgtol 1e-15, trtol 40, itl4 100, pivtol 1e-20, newtrunc, method trap, maxord 1 (about a hundred times slower) and the KLU solver (which stalled); none passed the latch edge, and several moved it. (2) A shunt capacitance on every node (cshunt of 1 aF and 0.1 fF), which stopped at the same edges. (3) The photodiode junction as a linear capacitor beside a diode without junction capacitance, as a plain capacitor, and as a behavioural junction capacitance; each passed one case by a changed trajectory, none in general. (4) Wire estimates of 1 fF on the latch nodes set, idle and request, where 0.3 to 0.5 fF had been written; they are kept as estimates of about 10 um of local metal. With them every whole-pixel run at fast_hot of a corner sweep but one ran to its end, while at slow_cold the runs still stop at the first latch edge after EN. Those first events at slow_cold come under constant light right after the wake-up hold, so they are a design failure of their own (FB is still settling when RUN rises, review rows S3 and S8). Not fixed.
+
+**Run time spent where nothing happens.** A whole-pixel run spent about 70% of its time points in the 10 ms power-on before EN, because every held value of the shot-noise source is a breakpoint and the largest step was 5 us. The noise now starts at EN, the whole-pixel benches that carry noise take a largest step of 20 us, and the function bench starts the receiver's clock 100 us before EN. At typical a step run fell from 300 s to 164 s with the same events (2 ON events, latency 134 and 130 us), and a ringing run with a 5 us largest step gave an overshoot of 18.3% against 15.8% at 1 us, because the settled level of PD moved by 0.17 mV, so the ringing bench keeps its 1 us step.
