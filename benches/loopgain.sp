@@ -5,58 +5,58 @@ photoreceptor loop gain with the followers at their current limit
 .include ../cells/periphery.spice
 .include ../cells/photoreceptor.spice
 .include ../cells/differentiator.spice
-.param iph=1e-10 ifollow=30p
+.param iph=1e-10
+.param trun=1m tedge=50u tswap=2m
 
-* supplies and biases, vrest from the periphery replica
-vpix vdd 0 {vdd}
-vbench vddb 0 {vdd}
-xbhand vddb 0 vrest vleak vtrip vrefr vpu bias_handshake
-vpdref pdref_src 0 0.3
+* power-on
+* Every node starts at 0 V (uic) and the supplies, references and light ramp up in the first
+* 5 us, so the settling transient needs no operating point. The dc values are the final
+* levels, which the operating point of the ac uses.
+vpix vdd 0 dc {vdd} pwl(0 0 5u {vdd})
+vbench vddb 0 dc {vdd} pwl(0 0 5u {vdd})
+vpdref pdref_src 0 dc 0.3 pwl(0 0 5u 0.3)
 rpdref pdref_src vpdref 10k
+
+* biases and periphery
+xbhand vddb 0 vrest vleak vtrip vrefr vpu bias_handshake
 xper vddb 0 vpdref vpr vtrip vrest vpu req_row_n req_on_n req_off_n periphery
 
 * The limiters are biased at four times the follower current, so that they do not compress
 * and hide the follower's transconductance at the limit current.
-xbloop vddb 0 vrest vab vlimp vlimn bias_loop ilim={4*ifollow}
+xbloop vddb 0 vrest vab vlimp vlimn bias_loop ilim=120p
 
-* enabled and running
-ven en 0 {vdd}
+* enabled, in the wake-up hold until trun, then running
+* FB charges through the unlimited followers of the hold. RUN rises over 50 us, because a
+* 1 us edge stops ngspice with a timestep too small in the photodiode at 100 pA.
+ven en 0 dc {vdd} pwl(0 0 5u {vdd})
 venn en_n 0 0
-vrun run 0 {vdd}
-vrunn run_n 0 0
+vrun run 0 dc {vdd} pwl(0 0 {trun} 0 {trun+tedge} {vdd})
+vrunn run_n 0 dc 0 pwl(0 0 5u {vdd} {trun} {vdd} {trun+tedge} 0)
 vsettle settle 0 0
-
-* photodiode; the light ramps up from 10 pA after t = 0, because the operating point with fb
-* held high fails under bright light at slow_cold
-iph pd 0 pwl(0 10p 40u {iph})
-xpd pd 0 photodiode
 von int_on vrest 35m
 voff int_off vrest 35m
 
-* The loop is broken at the mfb gate for the ac alone. The drive follows fb, so the capacitor
-* keeps fb_in on fb in the transient, and the inductor closes the loop at the operating point.
+* photodiode
+iph pd 0 dc {iph} pwl(0 0 5u {iph})
+xpd pd 0 photodiode
+
+* loop broken at the mfb gate
+* The drive follows fb exactly, so the settled state is that of the closed loop.
 xpr vdd 0 vdds pd fb_in amp vpr en_n photoreceptor
 xdf vdd 0 vdds fb amp vab vlimp vlimn en en_n run run_n int_on int_off settle differentiator
-lbreak fb fb_in 1e9
-cbreak fb_in drive 1n
-edrive drive injected fb 0 1
+edrive fb_in injected fb 0 1
 vdrive injected 0 dc 0 ac 1
 
-* follower current: a sink on fb is supplied by mon, a source by moff
-ifollow fb 0 {ifollow}
+* follower current
+* A source of 30 pA into fb is taken by moff until tswap, then a sink of 30 pA is supplied by mon.
+ifollow fb 0 dc -30p pwl(0 0 5u -30p {tswap} -30p {tswap+tedge} 30p)
 
-* A dc search for the balance of fb stops short at slow_cold, so fb starts held at 0.95 V, the
-* holder lets go at 50 us, and the closed loop settles in a transient. The ac operating point
-* alone fails on the OFF side, so fb, amp, pd, vdds and the differentiator's DON and GOFF are
+* pins for the ac operating point
+* A plain operating point of this loop fails at some lights and corners, so its nodes are
 * pinned to their settled levels through inductors, which leave the ac path open. Each pin
-* but fb's has a resistor of 1e16 ohm in the transient, so that it carries nothing while the
-* loop settles.
-vhold_switch hold_switch 0 0.95
-shold hold_switch fb release 0 holder
-vrelease release 0 pwl(0 1 50u 1 51u 0)
-.model holder sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
-vpin_fb pin_fb 0 0.95
-rpin_fb pin_fb pin_fb_r 1meg
+* has 1e16 ohm in the transient, so that it carries nothing while the loop settles.
+vpin_fb pin_fb 0 0
+rpin_fb pin_fb pin_fb_r 1e16
 lpin_fb pin_fb_r fb 1e12
 vpin_amp pin_amp 0 0
 rpin_amp pin_amp pin_amp_r 1e16
@@ -76,101 +76,185 @@ lpin_goff pin_goff_r xdf.goff 1e12
 
 .control
 set num_threads=1
-set pm_worst = 180
 set failed = 0
+set pm_worst = 180
 foreach light 100p 1n 10n
-  set worst = 180
-  foreach side 1 -1
-    alterparam iph=$light
-    if $side > 0
-      alterparam ifollow=30p
+  alterparam iph=$light
+  reset
+  save fb fb_in amp pd vdds xdf.don xdf.goff
+  save lpin_fb#branch lpin_amp#branch lpin_pd#branch lpin_vdds#branch lpin_don#branch lpin_goff#branch
+
+  * settle from the power-on, OFF state taken at tswap (2 ms), ON state at the end
+  tran 5u 3.5m 0 50u uic
+  set plot_tran = $curplot
+  let points = length(time)
+  let reached = 0
+  if points > 10
+    let reached = time[points - 1]
+  end
+
+  set pm_light = 180
+  set light_failed = 0
+  foreach sign -1 1
+    setplot $plot_tran
+    if $sign < 0
+      set side = off
+      set follow = -30p
+      let t_state = 2m
     else
-      alterparam ifollow=-30p
+      set side = on
+      set follow = 30p
+      let t_state = 3.5m
     end
-    reset
-
-    * settle the closed loop, then pin it there and let go of fb for the ac
-    let fb_settled = 0
-    tran 5u 4m 0 20u
-    meas tran fb_settled avg v(fb) from=3.9m to=4m
-    meas tran fb_before avg v(fb) from=3.5m to=3.6m
-    set settled = 1
-    if fb_settled < 0.1 or abs(fb_settled - fb_before) > 0.3m
-      set settled = 0
-      set failed = 1
-      echo "error: closed loop not settled at $light"
+    set ok = 0
+    if reached > t_state - 1u
+      set ok = 1
+    else
+      echo "error: settling transient stopped early at $light, $side side"
     end
-    meas tran amp_settled avg v(amp) from=3.9m to=4m
-    meas tran pd_settled avg v(pd) from=3.9m to=4m
-    meas tran vdds_settled avg v(vdds) from=3.9m to=4m
-    alter vpin_fb dc=$&fb_settled
-    alter vpin_amp dc=$&amp_settled
-    alter vpin_pd dc=$&pd_settled
-    alter vpin_vdds dc=$&vdds_settled
-    alter rpin_amp r=1meg
-    alter rpin_pd r=1meg
-    alter rpin_vdds r=1meg
-    meas tran don_settled avg v(xdf.don) from=3.9m to=4m
-    meas tran goff_settled avg v(xdf.goff) from=3.9m to=4m
-    alter vpin_don dc=$&don_settled
-    alter vpin_goff dc=$&goff_settled
-    alter rpin_don r=1meg
-    alter rpin_goff r=1meg
-    alter vhold_switch dc=$&fb_settled
-    alter vrelease dc=0
-    alter iph dc=$light
 
-    * A failed meas keeps its old value, so nothing is measured unless the ac has run.
-    let margin = 0
-    let fu_khz = 0
-    let t0_db = 0
-    set plot_before = $curplot
-    if $settled = 1
+    * fb must stand still over the 0.4 ms before the state is taken
+    if $ok = 1
+      let k = points - 1
+      while time[k] > t_state + 1u
+        let k = k - 1
+      end
+      let fb_end = v(fb)[k]
+      let amp_end = v(amp)[k]
+      let pd_end = v(pd)[k]
+      let vdds_end = v(vdds)[k]
+      let don_end = v(xdf.don)[k]
+      let goff_end = v(xdf.goff)[k]
+      let t_early = t_state - 0.4m
+      while time[k] > t_early
+        let k = k - 1
+      end
+      let drift_mv = 1e3*abs(fb_end - v(fb)[k])
+      if fb_end < 0.1 or drift_mv > 0.02
+        set ok = 0
+        echo "error: closed loop not settled at $light, $side side: fb at $&fb_end V moved $&drift_mv mV in 0.4 ms, amp at $&amp_end V"
+      end
+    end
+
+    * pin the settled state, and check that the pins carry almost nothing
+    if $ok = 1
+      alter ifollow dc=$follow
+      alter vpin_fb dc=$&fb_end
+      alter vpin_amp dc=$&amp_end
+      alter vpin_pd dc=$&pd_end
+      alter vpin_vdds dc=$&vdds_end
+      alter vpin_don dc=$&don_end
+      alter vpin_goff dc=$&goff_end
+      alter rpin_fb r=1
+      alter rpin_amp r=1
+      alter rpin_pd r=1
+      alter rpin_vdds r=1
+      alter rpin_don r=1
+      alter rpin_goff r=1
+      set ok = 0
+      set plot_before = $curplot
+      op
+      strcmp same $curplot $plot_before
+      if $same <> 0
+        let pin_fb = abs(lpin_fb#branch)
+        let pin_don = abs(lpin_don#branch)
+        let pin_goff = abs(lpin_goff#branch)
+        let pin_pd = abs(lpin_pd#branch)
+        let pin_amp = abs(lpin_amp#branch)
+        let pin_vdds = abs(lpin_vdds#branch)
+        set ok = 1
+      end
+      if $ok = 0
+        echo "error: no operating point for the ac at $light, $side side"
+      end
+    end
+    if $ok = 1
+      if pin_fb > 1p or pin_don > 1p or pin_goff > 1p or pin_pd > $light/100 or pin_amp > 100p or pin_vdds > 1n
+        set ok = 0
+        echo "error: ac operating point off the settled state at $light, $side side: pin currents fb $&pin_fb, amp $&pin_amp, pd $&pin_pd A"
+      end
+    end
+
+    * loop gain
+    if $ok = 1
+      set ok = 0
+      set plot_before = $curplot
       ac dec 50 10 10meg
+      strcmp same $curplot $plot_before
+      if $same <> 0
+        if length(frequency) = 301
+          set ok = 1
+        end
+      end
+      if $ok = 0
+        echo "error: no ac result at $light, $side side"
+      end
     end
-    if $curplot = $plot_before
-      set failed = 1
-      echo "error: no ac result at $light"
-    else
+    if $ok = 1
       let gain = -v(fb)/v(fb_in)
       let gain_db = db(gain)
       let phase = 180/pi*cph(gain)
       let t0_db = gain_db[0]
-
-      * A loop whose gain never reaches 1 does not regulate, so its margin is printed as 0.
-      let above = (gain_db gt 0)*frequency
-      meas ac fu max above
-      let margin = 0
-      let fu_khz = fu/1e3
-      if fu gt 0
-        meas ac fu when gain_db=0 cross=last
-        let fu_khz = fu/1e3
-        meas ac phase_fu find phase at=$&fu
-        let margin = 180 + phase_fu
+      let top_db = gain_db[300]
+      let phase_low = phase[0]
+      if t0_db <= 0 or top_db >= 0
+        set ok = 0
+        echo "error: loop gain does not fall through 0 dB at $light, $side side: $&t0_db dB at 10 Hz, $&top_db dB at 10 MHz"
+      end
+      if abs(phase_low) > 90
+        set ok = 0
+        echo "error: loop gain at 10 Hz is not negative feedback at $light, $side side: phase $&phase_low degrees"
       end
     end
-    let smaller = min(margin, $worst)
-    set worst = "$&smaller"
-    if $side > 0
-      echo "pm_on_$light = $&margin"
-      echo "fu_on_$light = $&fu_khz"
-      echo "t0_on_$light = $&t0_db"
-    else
-      echo "pm_off_$light = $&margin"
-      echo "fu_off_$light = $&fu_khz"
-      echo "t0_off_$light = $&t0_db"
+
+    * smallest margin over every 0 dB crossing, interpolated in log frequency
+    if $ok = 1
+      let margin = 1e3
+      let k = 0
+      while k < 300
+        let above = gain_db[k]
+        let below = gain_db[k+1]
+        if above*below < 0 or below = 0
+          let share = above/(above - below)
+          let low = log10(frequency[k])
+          let high = log10(frequency[k+1])
+          let crossing = 180 + phase[k] + share*(phase[k+1] - phase[k])
+          if crossing < margin
+            let margin = crossing
+            let fu_khz = 10^(low + share*(high - low))/1e3
+          end
+        end
+        let k = k + 1
+      end
+      if margin > 360
+        set ok = 0
+        echo "error: no 0 dB crossing found at $light, $side side"
+      end
+    end
+    if $ok = 1
+      echo "pm_{$side}_$light = $&margin"
+      echo "fu_{$side}_$light = $&fu_khz"
+      echo "t0_{$side}_$light = $&t0_db"
+      let smaller = min(margin, $pm_light)
+      set pm_light = "$&smaller"
+    end
+    if $ok = 0
+      set light_failed = 1
+      set failed = 1
     end
   end
-  echo "pm_$light = $worst"
-  let smaller = min($worst, $pm_worst)
-  set pm_worst = "$&smaller"
+  if $light_failed = 0
+    echo "pm_$light = $pm_light"
+    let smaller = min($pm_light, $pm_worst)
+    set pm_worst = "$&smaller"
+  end
 end
 
-* a failed balance search prints no margin that could pass
+* a margin that could pass is printed only when every pass was measured
 if $failed = 0
   echo "pm_min = $pm_worst"
 else
-  echo "error: no balance point of fb found"
+  echo "error: loop gain not measured at every light and side, so no pm_min"
 end
 .endc
 .end

@@ -91,6 +91,12 @@ Figures in this section are from the block benches `dcop`, `floors`, `loopgain` 
 
 **Settle copy loaded the ON diode.** The copy that steers the ON current into SETTLE during the hold had its gate switched through a pFET with an nFET to VSS. At fast_hot that nFET's floor (about 300 pA) flowed out of DON through the diode, so SETTLE saw 320 pA at zero input and the hold never ended. The settle copy now takes its gate from DON directly, with only its source switched, and RUN rises at fast_hot.
 
+**Loop-gain bench gave no figure.** In the sign-off run the bench's settling transient started from an operating point, which failed at typical and slow_cold, and at fast_hot a 1 us RUN edge stopped ngspice with timestep too small. Its coupling capacitor at the loop break also shared charge with the FB-to-PD capacitor, so the Mfb gate sat off FB, and its check on the ac result compared plot names, so it never caught a missing ac. The bench now starts from a power-on with the followers unlimited until RUN rises over 50 us, drives the Mfb gate at FB plus the ac signal, takes the OFF and the ON state from one transient per light, pins the settled levels through inductors and checks the pin currents before the ac. It gives 70.8 degrees at typical and 93.3 at fast_hot.
+
+**OFF phase margin at slow_cold.** The OFF side has 42.0, 36.0 and 38.5 degrees at 100 pA, 1 nA and 10 nA at slow_cold, against 60. The amplifier gain from PD to AMP is 43 dB there and the OFF crossover 25 to 27 kHz, while the pole at AMP, which drives Mon and the level-shift follower, lies near 20 kHz and costs about 54 degrees. At 1 nA and 10 nA the ON side does not settle at all, because AMP rests 33 and 8 mV under VDD (the headroom failure above). Not fixed.
+
+**OFF loop gain at fast_hot and 100 pA.** AMP settles at 0.147 V, the amplifier gain is 4.7 dB and the loop gain at 10 Hz only 1.4 dB, so the 147 degrees printed there say little about regulation. At 1 nA the loop gain is 17.9 dB. Not fixed.
+
 ## Second cut: wake-up hold and injector
 
 Figures in this section are from the block benches `hold` and `injleak` on the schematic.
