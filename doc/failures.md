@@ -111,6 +111,8 @@ Figures in this section are from the block benches `hold` and `injleak` on the s
 
 **Charge on a code edge.** Idle unit nodes sit near 0.65 V and fall to about 0.3 V when switched in, and the sum node is pulled to 0 V while EN is low, so a code or EN edge puts 1.2 to 1.9 fC into PD against 0.1 fC. Three attempts (cut-off units with a dummy, 4.1 to 6.0 fC; units steered to VDD with a rail capacitor, 2.9 to 4.9 fC; a sum clamp, a 0.4 um isolation device and an 18 pA unit, 1.2 to 1.9 fC) are recorded. Parking the idle nodes near PD needs a PD-level replica, which is not built.
 
+**Charge on a code edge, fourth attempt.** Each bit's units are now steered either to PD through their own isolation pFET or to a park node through an identical twin, both with their well on the unit node, so the unit node stays at the PD level in both states. The park node is a copy of PD made by a sense pFET and a matched diode fed with fourteen unit copies through a cascode, and spare sinks keep its load at seven units whatever the code. Four causes were found on the way. A park node loaded by the idle units alone moved with the code. The reference stack's drain voltage put park 15 to 23 mV above PD at fast_hot. At fast_hot the isolation device and its twin overlapped for a gate delay, which cross-coupled drivers now prevent. A dummy resting at VSS tunnelled up to 0.8 pA into PD at fast_hot, and 0.28 um isolation devices 0.6 pA from the off level, so the isolation devices are minimum and each dummy rests at the mid node of the off-level chain. Code and EN edges now put 0.064, 0.048 and 0.083 fC into PD at typical, slow_cold and fast_hot, code-0 leakage is 0.20, 0.07 and 0.46 pA, and the power-down current at fast_hot, 10 nA and 1.32 V is 18.3 nA. The margin of the code-0 leakage at fast_hot is 8%, and the park reference's mismatch is not simulated.
+
 ## Second cut: whole pixel
 
 **Operating point of the power-down start without rshunt.** With rshunt removed, the operating point at t = 0 failed at every corner, because PD, VDDS and FB are held only by femtoampere paths in power-down. Every whole-pixel run now starts from a power-on: the supplies and the light ramp up from 0 V in the first 5 us with all nodes at 0 V (uic), which is also the empty-C state, and EN rises at 100 us.
