@@ -111,7 +111,7 @@ Figures in this section are from the block benches `hold` and `injleak` on the s
 
 **Charge on a code edge.** Idle unit nodes sit near 0.65 V and fall to about 0.3 V when switched in, and the sum node is pulled to 0 V while EN is low, so a code or EN edge puts 1.2 to 1.9 fC into PD against 0.1 fC. Three attempts (cut-off units with a dummy, 4.1 to 6.0 fC; units steered to VDD with a rail capacitor, 2.9 to 4.9 fC; a sum clamp, a 0.4 um isolation device and an 18 pA unit, 1.2 to 1.9 fC) are recorded. Parking the idle nodes near PD needs a PD-level replica, which is not built.
 
-**Charge on a code edge, fourth attempt.** Each bit's units are now steered either to PD through their own isolation pFET or to a park node through an identical twin, both with their well on the unit node, so the unit node stays at the PD level in both states. The park node is a copy of PD made by a sense pFET and a matched diode fed with fourteen unit copies through a cascode, and spare sinks keep its load at seven units whatever the code. Four causes were found on the way. A park node loaded by the idle units alone moved with the code. The reference stack's drain voltage put park 15 to 23 mV above PD at fast_hot. At fast_hot the isolation device and its twin overlapped for a gate delay, which cross-coupled drivers now prevent. A dummy resting at VSS tunnelled up to 0.8 pA into PD at fast_hot, and 0.28 um isolation devices 0.6 pA from the off level, so the isolation devices are minimum and each dummy rests at the mid node of the off-level chain. Code and EN edges now put 0.064, 0.048 and 0.083 fC into PD at typical, slow_cold and fast_hot, code-0 leakage is 0.20, 0.07 and 0.46 pA, and the power-down current at fast_hot, 10 nA and 1.32 V is 18.3 nA. The margin of the code-0 leakage at fast_hot is 8%, and the park reference's mismatch is not simulated.
+**Charge on a code edge, fourth attempt, withdrawn.** Each bit's units were steered either to PD through their own isolation pFET or to a park node through an identical twin, both with their well on the unit node. The park node was a copy of PD made by a sense pFET and a matched diode fed with fourteen unit copies through a cascode, spare sinks kept its load at seven units, and cross-coupled drivers kept the isolation device and its twin from overlapping. At PD = 0.3 V this put 0.064, 0.048 and 0.083 fC into PD on a code or EN edge at typical, slow_cold and fast_hot. The independent review of the change (design review, rows J1 to J4) then showed that the park reference does not restart after a power-down under light at slow_cold (the injector sank about 109 pA from PD at code 0 for 20 to 30 ms after EN), that park rests on a difference of two currents, so three of six mismatch samples at typical exceeded 0.1 fC, that code 4 needs nearly all of a minimum isolation device at slow_cold (a code error of 42% at PD = 0.25 V), and that at ff, 1.08 V and 70 C the code-0 leakage reached 0.87 pA. The cell was withdrawn and the previous injector stands, with its code-edge charge of 1.2 to 1.9 fC. The shorter injleak bench of this attempt was kept, because it gives the previous cell's figures within 0.5%.
 
 ## Second cut: whole pixel
 
@@ -126,3 +126,19 @@ Figures in this section are from the block benches `hold` and `injleak` on the s
 **Timestep too small at events and at the RUN edge.** At slow_cold, and before the latch estimates below also at fast_hot, ngspice stops with 'timestep too small' within about 1 ms after EN. Waveforms saved up to the failing point show a request latch starting to set on a slow fall of its trip node, and the time step then falls from about 0.2 us to the minimum without one converged point. The instance named in the message is not the cause: with the photodiode replaced by a plain capacitor the same run stops at the same time with 'trouble with node vab'. Four attempts are recorded. (1) Convergence settings in one set of options for every bench: gmin 1e-14 and 1e-13, abstol 1e-14 and 1e-12, reltol 1e-3, vntol 1e-5, chgtol 1e-15, trtol 40, itl4 100, pivtol 1e-20, newtrunc, method trap, maxord 1 (about a hundred times slower) and the KLU solver (which stalled); none passed the latch edge, and several moved it. (2) A shunt capacitance on every node (cshunt of 1 aF and 0.1 fF), which stopped at the same edges. (3) The photodiode junction as a linear capacitor beside a diode without junction capacitance, as a plain capacitor, and as a behavioural junction capacitance; each passed one case by a changed trajectory, none in general. (4) Wire estimates of 1 fF on the latch nodes set, idle and request, where 0.3 to 0.5 fF had been written; they are kept as estimates of about 10 um of local metal. With them every whole-pixel run at fast_hot of a corner sweep but one ran to its end, while at slow_cold the runs still stop at the first latch edge after EN. Those first events at slow_cold come under constant light right after the wake-up hold, so they are a design failure of their own (FB is still settling when RUN rises, review rows S3 and S8). Not fixed.
 
 **Run time spent where nothing happens.** A whole-pixel run spent about 70% of its time points in the 10 ms power-on before EN, because every held value of the shot-noise source is a breakpoint and the largest step was 5 us. The noise now starts at EN, the whole-pixel benches that carry noise take a largest step of 20 us, and the function bench starts the receiver's clock 100 us before EN. At typical a step run fell from 300 s to 164 s with the same events (2 ON events, latency 134 and 130 us), and a ringing run with a 5 us largest step gave an overshoot of 18.3% against 15.8% at 1 us, because the settled level of PD moved by 0.17 mV, so the ringing bench keeps its 1 us step.
+
+## Second cut: rows on the extracted core
+
+Figures in this section are from the block benches on the extracted core (`signoff sim signoff/mosaicpixel.toml BENCH`, with the core listed with its layout).
+
+**Extracted core misses a step and fires after wake-up.** With the drawn core in place of the schematic, a +30% step at 100 pA and typical gave no event within 5 ms, and a step 500 us after EN gave one ON event and seven OFF events in the first 0.7 ms after the hold. The extracted netlist puts 19.8 fF of wiring on INT_ON (3.9 fF of it to INT_OFF and 2.9 fF to FB) beside the 22.3 fF capacitor, and the leak bench measures 53 fF on INT with the trip stage against 29 fF in the schematic, so INT rises about 45% less for the same charge. FB carries 50.7 fF of wiring, which slows its settling after the hold. Shorter INT wiring in the drawn core is the fix. Not fixed.
+
+**FB-held operating point failed at slow_cold.** The block benches held FB at 0.95 V and let go at 50 us, and at slow_cold the operating point failed with 'timestep too small'. The benches that instantiate the core now start from a power-on with every node at 0 V, and FB settles from empty with the follower limits bypassed until RUN rises at 1 ms.
+
+**VREST dragged by a held INT during reset.** Holding INT 35 mV above VREST while RUN was low put 35 mV across the closed reset, which lifted VREST to 0.535 V and VLEAK with it, so the leak read as -0.08 pA. INT is now held at VREST until the reset has released.
+
+**ON mirror still settling when read.** The ON diode node charges at the standing current of about 1 pA, about a millisecond for each e-fold, so 2 ms after RUN rose the core still sourced 0.56 pA into INT_ON against 0.24 pA settled. The leak bench reads at 10 ms and refuses a pin current that moves by more than 0.02 pA in the last millisecond.
+
+**Trip levels taken from the supply at t = 0.** After the move to a power-on start, the trip deck took half the supply from v(vdd) at t = 0, which is 0 V, and found the power-on edges of the lines (a refractory time of 1031 us). Levels now come from the settled supply, and every crossing is measured after the ramp starts.
+
+**Trip offset on the extracted core too slow for CI.** A trip run on the core takes 5 to 9 minutes, because VLEAK needs 3 ms from a power-on, so 20 mismatch samples would cost about two hours of thread time. The offset is a property of the trip stage and its replica alone, so the row trip_offset runs on a deck of the integrator and the trip stage (benches/tripoffset.sp), while trip_level and the other trip rows run on the core.
