@@ -410,3 +410,62 @@ commit before the settle-copy change. S1 and S2 are fixed; the others stand in t
      - minor
      - Not fixed: take the offset from the row request or the latch's set node.
      - ``trip`` row trip_offset at typical only.
+
+Review of the injector's park steering
+--------------------------------------
+
+A fourth attempt at the injector's code-edge charge steered each bit's units either to PD through
+their own isolation pFET or to a park node, a copy of PD made by a sense pFET and a matched diode,
+through an identical twin. It put 0.064, 0.048 and 0.083 fC into PD per edge at typical, slow_cold
+and fast_hot with PD at 0.3 V. A reviewer who had no part in it ran ``injleak`` at the three corners,
+at ff, 1.08 V and 70 C, with six mismatch samples and with PD at 0.25 and 0.35 V, and power-on
+transients of its own with PD forward biased. On J1 to J4 the change was withdrawn and the previous
+injector restored, so the code-edge row stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench and figure
+   * - J1
+     - At slow_cold, with PD held at -0.45 V from the power-on until EN, the park reference and the
+       off level stay collapsed for 20 to 30 ms after EN, and the injector sinks 106 to 109 pA from
+       PD at code 0. The self-biased loop through the sense follower has a stable zero-current state.
+     - blocking
+     - Change withdrawn. A park reference biased from a level that exists while PD is forward biased
+       would be needed.
+     - Power-on transients of the review (schematic). No bench of the project has this case yet.
+   * - J2
+     - Park rests on the difference between fourteen copies of one reference stack and seven park
+       units, so at typical three of six mismatch samples put 0.117, 0.363 and 0.451 fC into PD per
+       edge, park lying up to 156 mV under PD.
+     - blocking
+     - Change withdrawn.
+     - ``injleak`` with six mismatch samples at typical.
+   * - J3
+     - At slow_cold and PD = 0.25 V the code error is 41.8%, because code 4 needs nearly all of one
+       minimum isolation device.
+     - blocking
+     - Change withdrawn. Isolation devices scaled with the bit weight would be needed.
+     - Copy of ``injleak`` with PD at 0.25 V.
+   * - J4
+     - At ff, 1.08 V and 70 C the code-0 leakage is 0.87 pA and the edge charge 0.123 fC.
+     - major
+     - Change withdrawn.
+     - ``injleak`` at the crossing.
+   * - J5
+     - At fast_hot and PD = 0.35 V the edge charge is 0.116 fC.
+     - minor
+     - Change withdrawn.
+     - Copy of ``injleak`` with PD at 0.35 V.
+   * - J6
+     - The unit sinks, unchanged by this attempt, spread from 9.4 to 20.5 pA over six mismatch
+       samples at typical, and the code error from 9.3 to 72%, which can take a self-test step under
+       40%.
+     - major
+     - Not fixed. It bears on the self-test, which is not built yet.
+     - ``injleak`` with six mismatch samples at typical.

@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, beyond the three sign-off corners: fast and hot at the low supply, slow and hot at the high supply, and the passives set against the transistors. `make crossings` runs them outside CI (tools/crossings.py writes build/crossings/crossings.toml from the project's configuration and a table in build/crossings/results.md). The figures below come from one such run on the schematic, with the cells of the second cut before the settle-copy change of the differentiator (which touches only the path into SETTLE during the hold), and the wake, integrator, handshake and injector cells as committed.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, beyond the three sign-off corners: fast and hot at the low supply, slow and hot at the high supply, and the passives set against the transistors. `make crossings` runs them outside CI (tools/crossings.py writes build/crossings/crossings.toml from the project's configuration and a table in build/crossings/results.md). The figures below come from one such run on the schematic, with the cells of the second cut before the settle-copy change of the differentiator (which touches only the path into SETTLE during the hold), and the wake, integrator, handshake and injector cells as committed. The crossings were not run again after the later changes of this revision: dcop, leak, trip and loopstep now instantiate the drawn core and simulate its extracted netlist, the loop-gain bench starts from a power-on, and the request latch carries 1 fF wire estimates. The table therefore records the schematic of that earlier state, and the crossing of each changed bench stands open in the pending list.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
