@@ -234,8 +234,9 @@ Second cut: repairs of the first cut's corner faults
 
 Each repair is covered by a block bench that runs at typical, slow_cold and fast_hot as a row of the
 project's configuration. Figures are listed as typical / slow_cold / fast_hot, from the whole
-``signoff run signoff/mosaicpixel.toml`` of this revision on the schematic (the run behind the README's
-results), unless the row names a block run by the cell's designer. n/m marks a run that gave no figure.
+``signoff run signoff/mosaicpixel.toml`` of this revision (the run behind the README's results), in
+which every bench that instantiates the core simulates its extracted netlist, unless the row names a
+block run by the cell's designer. n/m marks a run that gave no figure.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +256,7 @@ results), unless the row names a block run by the cell's designer. n/m marks a r
        VLEAK four 0.15/4 um pFETs at 2.8 pA each), and the ON mirror is two long units with their
        wells on VDD.
      - ``floors`` (row bias_floors, at most 0.1): floor_ratio_max 0.0094 / n/m / 0.151, the ON mirror
-       being the worst at fast_hot (*open*). ``leak`` (row leak_floor): 0.0002 / 0.00001 / 0.019.
+       being the worst at fast_hot (*open*). ``leak`` (row leak_floor, extracted core): 0.0040 / 0.0020 / 0.040.
    * - R2, P1
      - The OFF path and the ON copy sourced 7 and 10 pA into the integrators at fast_hot, against a
        leak of about 1 pA.
@@ -264,11 +265,12 @@ results), unless the row names a block run by the cell's designer. n/m marks a r
        VDD beside INT, a level-shift ratio of 980 from identical units, a leak of 0.8 to 1.6 pA from
        one bench current. The ON copy still conducts its floor at fast_hot, because Mon's standing
        current lies below the mirror diode's floor.
-     - ``dcop`` (row zero_input_current, at most 0.13 pA): 0.29 / n/m / 3.84 pA, the ON channel being
-       the worse (*open*); the OFF channel's share was 0.056 / 0.044 / 0.130 pA in its designer's block
-       run. ``leak`` (rows leak_current, integrator_sources): leak 1.25 / 1.52 / 0.88 pA, net sources
-       -0.10 / -0.04 / -0.23 pA. ``restcur`` (row rest_current): n/m / n/m / -1.54, the OFF channel a
-       net source at fast_hot (*open*).
+     - ``dcop`` (row zero_input_current, at most 0.13 pA, extracted core): 0.29 / n/m / 3.55 pA, the
+       ON channel being the worse (*open*); the OFF channel's share was 0.056 / 0.044 / 0.130 pA in its
+       designer's block run. ``leak`` (rows leak_current, integrator_sources, extracted core): leak
+       1.29 / 1.54 / 0.97 pA; the sources at the INT pin, which now include the settled
+       differentiator, 0.17 / 0.23 / 3.21 pA (*open*). ``restcur`` (row rest_current): n/m / n/m /
+       -0.54, the OFF channel a net source at fast_hot (*open*).
    * - R3
      - INT_ON rested 45 mV above VREST with the trip at 52 mV and a trip offset sigma of 12.5 mV, so
        a third of the mismatch samples fired under constant light; rshunt fed about 1 pA into the
@@ -276,8 +278,8 @@ results), unless the row names a block run by the cell's designer. n/m marks a r
      - blocking
      - rshunt removed; every whole-pixel run starts from a power-on with all nodes at 0 V. The trip
        input is a stack of eight 0.6/0.13 um units, four times the area.
-     - ``trip`` (rows trip_level, trip_offset): trip 52.5 / 43.9 / 60.6 mV, sigma 4.9 mV over 20
-       samples at typical. ``mismatch`` prints each sample's margin between the INT peak and its trip.
+     - ``trip`` (row trip_level, extracted core): trip 51.8 / 43.4 / 60.2 mV. ``tripoffset`` (row
+       trip_offset, trip stage alone): sigma 4.9 mV over 20 samples at typical. ``mismatch`` prints each sample's margin between the INT peak and its trip.
    * - R4
      - The held-charge gains put the ON threshold at 0.5 to 5% and the OFF threshold at 26 to 60%.
      - blocking
@@ -289,18 +291,18 @@ results), unless the row names a block run by the cell's designer. n/m marks a r
      - blocking
      - Not fixed. Lowering FB by about 120 mV at slow_cold would take the OFF headroom at fast_hot
        under 3 UT, where it has 3 mV to spare.
-     - ``dcop`` (rows amp_headroom, off_headroom, pd_level): AMP headroom 460 / n/m / 850 mV, OFF
-       headroom 4.07 / n/m / 3.11 UT, PD error 3.4 / n/m / 6.0 mV. The dcop operating point fails at
-       slow_cold in the sign-off run; its designer's block run gave 81 mV of AMP headroom there
-       (*open*), 6.02 UT and 6.1 mV.
+     - ``dcop`` (rows amp_headroom, off_headroom, pd_level, extracted core): AMP headroom 458 / n/m /
+       847 mV, OFF headroom 4.07 / n/m / 3.09 UT, PD error 3.4 / n/m / 6.0 mV. At slow_cold and 10 nA
+       FB still creeps with AMP near the supply, so dcop prints no figure (*open*); a designer's block
+       run gave 81 mV of AMP headroom there.
    * - R6
      - The request kick into INT stopped ngspice at slow_cold; per-bench time steps and a 5 fF request
        capacitor had been chosen so that ngspice finished.
      - blocking
-     - A request latch after the trip stage regenerates on its own nodes; every whole-pixel bench has
-       the same options and the same 5 us print step (1 us for the two waveform benches). ngspice
-       still stops at the RUN edge and at some request edges at slow_cold and fast_hot (design
-       failures, 'Timestep too small at events and at the RUN edge').
+     - A request latch after the trip stage regenerates on its own nodes, with 1 fF wire estimates;
+       every whole-pixel bench has the same options. ngspice still stops at the first request-latch
+       edge after EN at slow_cold and now and then elsewhere (design failures, 'Timestep too small at
+       events and at the RUN edge', four attempts).
      - ``trip``: a full four-phase cycle at every corner (cycle 0.72 / 0.70 / 0.73 us, request swing
        1.00 of the supply). Whole-pixel benches at every corner (*open*: not measured where ngspice
        stops).
@@ -311,8 +313,9 @@ results), unless the row names a block run by the cell's designer. n/m marks a r
        wake cell ends the hold when that current falls under a reference from VSET, with a timer as
        a minimum. FB drag in power-down (A6) is not reduced.
      - ``hold`` (rows hold_release, hold_minimum): release at 9.8 / 9.1 / 12.4 pA, minimum hold 103 /
-       79 / 66 us. ``wakeup``: ready 261 us at slow_cold with no event, n/m at typical and fast_hot.
-       ``wakecase`` met at typical, n/m at slow_cold, 3 wrong-sign events at fast_hot (*open*).
+       79 / 66 us. ``wakeup`` (extracted core): ready 1637 us / n/m / 2172 us with 11 and 4 events
+       after the hold (*open*). ``wakecase``: 11 wrong-sign events at typical, n/m at slow_cold, 2 to 3
+       at fast_hot (*open*).
    * - R8, P3
      - The injector's isolation device tunnelled 1.9 pA into PD at fast_hot and passed 44% of code 7
        at slow_cold; the OFF phase margin was 52 degrees.
@@ -320,16 +323,19 @@ results), unless the row names a block run by the cell's designer. n/m marks a r
      - The isolation gate sits on a rail that tracks PD when the injector is off; idle units are
        steered to VDD; the unit is 18 pA against the device's 415 pA at slow_cold. The loop-gain
        bench settles one closed loop and breaks it for the AC only.
-     - ``injleak`` (rows injector_*): code-0 leak 0.10 / 0.04 / 0.40 pA, code error 0.7 / 0.1 / 3.3%,
-       code-edge charge 1.4 / 1.2 / 1.9 fC (*open*, at most 0.1 fC). ``loopgain`` (row
-       loop_phase_margin): n/m at every corner in the sign-off run (*open*); its designer's block run
-       gave 70.7 degrees at typical and 93.3 at fast_hot.
+     - ``injleak`` (rows injector_*): code-0 leak 0.10 / 0.04 / 0.39 pA, code error 0.7 / 0.06 /
+       3.4%, code-edge charge 1.40 / 1.15 / 1.91 fC (*open*, at most 0.1 fC; a fourth attempt was
+       withdrawn after its review, J1 to J6). ``loopgain`` (row loop_phase_margin): 70.8 / n/m / 93.3
+       degrees; at slow_cold the OFF margins are 36 to 42 degrees and the ON side does not settle at
+       1 nA and 10 nA (*open*).
    * - P4
      - The thread time of the whole sign-off exceeds 120 minutes.
      - major
      - Shot-noise hold of 20 us up to 100 pA, a mismatch window of 3 ms with each sample's margin, a
        threshold staircase in one run per light, faults aimed at short benches.
-     - The README's run-time table: 60 minutes on 8 cores and 454 minutes of run time (*open*).
+     - The README's run-time table: the specification check took 73 minutes on 8 cores and about
+       530 minutes of run time with the extracted core (*open*). Noise from EN on and a 20 us largest
+       step halved a quiet typical run.
    * - P5
      - A dropped C_int unit would move no row, because restcur holds INT from a source.
      - major
