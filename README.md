@@ -89,7 +89,7 @@ In the previous revision's run, with the core's schematic and without wire estim
 
 The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS in its own run: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 360 fF of extracted wiring, the core row at every corner, and the planted layout fault caught.
 
-Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, as the sum over each bench's runs of their wall time (eight runs at once, so each figure includes the load of the others) and its longest single run. The specification check took 73 minutes. The clean-clone CI run was started after this run; its times replace these where the table says so.
+Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, as the sum over each bench's runs of their wall time (eight runs at once, so each figure includes the load of the others) and its longest single run. The specification check took 73 minutes. These times come from that run, not from the clean-clone CI run of `bash .ci/run`, which was started after it on the commit with this pending list.
 
 | Bench | Runs | Thread time | Longest run |
 |---|---|---|---|
