@@ -89,7 +89,7 @@ In the previous revision's run, with the core's schematic and without wire estim
 
 The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS in its own run: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 360 fF of extracted wiring, the core row at every corner, and the planted layout fault caught.
 
-Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, as the sum over each bench's runs of their wall time (eight runs at once, so each figure includes the load of the others) and its longest single run. The specification check took 73 minutes. These times come from that run, not from the clean-clone CI run of `bash .ci/run`, which was started after it on the commit with this pending list.
+Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, as the sum over each bench's runs of their wall time (eight runs at once, so each figure includes the load of the others) and its longest single run. The specification check took 73 minutes there. The clean-clone run of `bash .ci/run` on the commit with this pending list (empty HOME) passed in 77 minutes of wall time and 526 minutes of CPU time on 8 cores: the specification check 4470 s (SIGNOFF OPEN, 17 of 53 items passed, every failure pending), the planted fault 42 s, and `signoff/core.toml` SIGNOFF PASS. Its run times per bench were within 10% of the table below (mismatch 161 min, step 72, function 67 with a longest run of 25.5 min, constant 55, wakecase 41, ringing 33, trip 25, wakeup 24).
 
 | Bench | Runs | Thread time | Longest run |
 |---|---|---|---|
