@@ -129,7 +129,10 @@ def well(x1, y1, x2, y2):
     box("NWell", x1, y1, x2, y2)
 
 
-# placement, x of each block's first source strip or of each tap
+# placement, x of each block's first source strip or of each tap. The integrator's resets, switches
+# and leak devices, the OFF follower and its limit sit above and beside the array's INT and FB
+# outlets, and the level shift lies by the OFF follower, because the extracted wiring on INT, GOFF
+# and SHIFT cost the first drawn core its step at 10 pA and its wake-up (the design failures)
 NMOS_ROW = [
     ("ptap", 1.00),
     ("mfb", "nmos", 0.15, 0.13, 1, 4, ("VDDS", "FB", "PD"), 2.61),
@@ -137,20 +140,21 @@ NMOS_ROW = [
     ("pd_clamp", "nmos", 0.15, 2, 1, 1, ("AMP", "EN_N", "VSS"), 18.37),
     ("mon", "nmos", 0.15, 0.5, 1, 14, ("DON", "AMP", "FB"), 22.33),
     ("ptap", 36.78),
-    ("fol", "nmos", 10.5, 0.5, 70, 1, ("VDDS", "AMP", "SHIFT"), 38.39),
-    ("ptap", 105.48),
-    ("reset_top_on", "nmos", 0.15, 0.13, 1, 1, ("MID_ON", "RST_ON", "INT_ON"), 107.09),
-    ("reset_top_off", "nmos", 0.15, 0.13, 1, 1, ("MID_OFF", "RST_OFF", "INT_OFF"), 109.18),
-    ("reset_bottom_off", "nmos", 0.15, 0.13, 1, 1, ("MID_OFF", "RST_OFF", "VREST"), 111.27),
-    ("reset_bottom_on", "nmos", 0.15, 0.13, 1, 1, ("MID_ON", "RST_ON", "VREST"), 113.36),
-    ("ptap", 115.22),
-    ("sink", "nmos", 0.15, 0.13, 1, 16, ("GOFF", "VAB", "VSS"), 116.83),
-    ("ptap", 127.24),
-    ("limn", "nmos", 0.15, 0.13, 1, 16, ("DOFF", "VLIMN", "LOFF"), 128.85),
-    ("ptap", 141.35),
-    ("set_off_pass", "nmos", 0.15, 0.13, 1, 8, ("VLIMN", "RUN", "SET_OFF"), 142.96),
-    ("set_off_low", "nmos", 0.15, 0.13, 1, 8, ("SET_OFF", "RUN_N", "VSS"), 149.04),
-    ("ptap", 154.89),
+    ("ptap", 50.89),
+    ("reset_top_on", "nmos", 0.15, 0.13, 1, 1, ("MID_ON", "RST_ON", "INT_ON"), 52.50),
+    ("reset_top_off", "nmos", 0.15, 0.13, 1, 1, ("MID_OFF", "RST_OFF", "INT_OFF"), 54.59),
+    ("reset_bottom_off", "nmos", 0.15, 0.13, 1, 1, ("MID_OFF", "RST_OFF", "VREST"), 56.68),
+    ("reset_bottom_on", "nmos", 0.15, 0.13, 1, 1, ("MID_ON", "RST_ON", "VREST"), 58.77),
+    ("ptap", 60.63),
+    ("limn", "nmos", 0.15, 0.13, 1, 16, ("DOFF", "VLIMN", "LOFF"), 62.24),
+    ("ptap", 74.74),
+    ("fol", "nmos", 10.5, 0.5, 70, 1, ("VDDS", "AMP", "SHIFT"), 76.35),
+    ("ptap", 143.44),
+    ("sink", "nmos", 0.15, 0.13, 1, 16, ("GOFF", "VAB", "VSS"), 145.05),
+    ("ptap", 155.46),
+    ("set_off_pass", "nmos", 0.15, 0.13, 1, 8, ("VLIMN", "RUN", "SET_OFF"), 157.07),
+    ("set_off_low", "nmos", 0.15, 0.13, 1, 8, ("SET_OFF", "RUN_N", "VSS"), 163.15),
+    ("ptap", 169.00),
 ]
 
 # each well opens with its tap, and the shift is drawn as two halves of 35 fingers with a tap
@@ -160,21 +164,21 @@ PMOS_ROW = [
     ("header", "pmos", 0.5, 2, 1, 1, ("VDDS", "EN_N", "VDD"), 3.10),
     ("mp", "pmos", 0.3, 5, 1, 1, ("AMP", "VPR", "VDDS"), 7.00),
     ("bypass", "pmos", 0.15, 2, 1, 1, ("NTOP", "RUN", "VDD"), 13.90),
+    ("well", "SET_DRAIN", 26.49),
+    ("set_switch", "pmos", 0.15, 8, 1, 1, ("SETTLE", "RUN", "SET_DRAIN"), 27.59),
     ("well", "INT_ON", 50.44),
     ("swon", "pmos", 0.15, 0.5, 1, 1, ("NCOPY", "RUN_N", "INT_ON"), 51.89),
     ("well", "INT_OFF", 55.83),
     ("swoff", "pmos", 0.15, 0.5, 1, 1, ("LOFF", "RUN_N", "INT_OFF"), 56.93),
-    ("well", "SET_DRAIN", 60.87),
-    ("set_switch", "pmos", 0.15, 8, 1, 1, ("SETTLE", "RUN", "SET_DRAIN"), 61.97),
-    ("well", "SHIFT", 73.41),
-    ("shift_left", "pmos", 5.25, 0.5, 35, 1, ("SHIFT", "GOFF", "GOFF"), 74.51),
-    ("tap", "SHIFT", 108.51),
-    ("shift_right", "pmos", 5.25, 0.5, 35, 1, ("SHIFT", "GOFF", "GOFF"), 109.61),
-    ("tap", "SHIFT", 143.61),
-    ("well", "FB", 146.49),
-    ("moff", "pmos", 0.15, 7, 1, 1, ("DOFF", "GOFF", "FB"), 147.59),
-    ("well", "DOFF", 158.03),
-    ("set_off", "pmos", 0.15, 2, 1, 1, ("SETTLE", "SET_OFF", "DOFF"), 159.13),
+    ("well", "FB", 60.87),
+    ("moff", "pmos", 0.15, 7, 1, 1, ("DOFF", "GOFF", "FB"), 61.97),
+    ("well", "DOFF", 73.61),
+    ("set_off", "pmos", 0.15, 2, 1, 1, ("SETTLE", "SET_OFF", "DOFF"), 74.71),
+    ("well", "SHIFT", 80.15),
+    ("shift_left", "pmos", 5.25, 0.5, 35, 1, ("SHIFT", "GOFF", "GOFF"), 81.25),
+    ("tap", "SHIFT", 115.25),
+    ("shift_right", "pmos", 5.25, 0.5, 35, 1, ("SHIFT", "GOFF", "GOFF"), 116.35),
+    ("tap", "SHIFT", 150.35),
 ]
 
 # long devices in a row of their own above, stubs passing between those of the row below; the ON
@@ -188,24 +192,31 @@ LONG_ROW = [
     ("tap", "VDD", 72.78),
     ("set_copy", "pmos", 0.15, 8, 1, 2, ("SET_DRAIN", "DON", "NTOP"), 76.51),
     ("tap", "VDD", 94.49),
-    ("leak_on", "pmos", 0.15, 28, 1, 1, ("VREST", "VLEAK", "INT_ON"), 95.59),
-    ("tap", "VDD", 124.98),
-    ("leak_off", "pmos", 0.15, 28, 1, 1, ("INT_OFF", "VLEAK", "VREST"), 126.08),
-    ("tap", "VDD", 155.70),
-    ("goffup", "pmos", 0.15, 16, 1, 1, ("GOFF", "EN", "VDD"), 156.80),
-    ("tap", "VDD", 174.19),
+    ("goffup", "pmos", 0.15, 16, 1, 1, ("GOFF", "EN", "VDD"), 95.59),
+    ("tap", "VDD", 112.98),
 ]
 
-# PD, FB and AMP sit between quiet tracks, and INT_ON and INT_OFF run on top, nearest the p rows,
-# with an empty track on either side
-TRACKS = ["VSS", "MID_ON", "MID_OFF", "RST_ON", "RST_OFF", "VAB", "PD", "", "VPR", "", "FB", "", "VDDS",
-          "AMP", "", "EN_N", "DON", "SHIFT", "GOFF", "VLIMN", "DOFF", "LOFF", "SET_DRAIN", "RUN", "SET_OFF",
+# the two leak devices in a row of their own above, meeting at the integrator switches, so that
+# INT_ON and INT_OFF stay short
+LEAK_ROW = [
+    ("well", "VDD", 23.84),
+    ("leak_on", "pmos", 0.15, 28, 1, 1, ("VREST", "VLEAK", "INT_ON"), 24.94),
+    ("tap", "VDD", 57.53),
+    ("leak_off", "pmos", 0.15, 28, 1, 1, ("INT_OFF", "VLEAK", "VREST"), 58.93),
+    ("tap", "VDD", 88.55),
+]
+
+# PD, FB, AMP, DON, SHIFT and GOFF sit between quiet tracks, and INT_ON and INT_OFF run on top,
+# nearest the p rows, with an empty track on either side
+TRACKS = ["VSS", "MID_ON", "MID_OFF", "RST_ON", "RST_OFF", "VAB", "PD", "", "VPR", "", "FB", "", "VDDS", "",
+          "AMP", "", "EN_N", "", "DON", "", "SHIFT", "", "GOFF", "", "VLIMN", "DOFF", "LOFF", "", "SET_DRAIN", "RUN", "SET_OFF",
           "RUN_N", "NTOP", "VLIMP", "NCOPY", "SETTLE", "EN", "VLEAK", "VDD", "VREST", "", "INT_ON", "",
           "INT_OFF", ""]
 TRACK_BASE = 2.0
 TRACK_PITCH = 0.5
 ROW_P = TRACK_BASE + TRACK_PITCH * len(TRACKS) + 1.2
 ROW_LONG = ROW_P + 4.8
+ROW_LEAK = ROW_LONG + 4.8
 
 PORTS = ["VDD", "VSS", "PD", "EN", "EN_N", "RUN", "RUN_N", "VPR", "VAB", "VLIMP", "VLIMN", "VLEAK",
          "VREST", "RST_ON", "RST_OFF", "INT_ON", "INT_OFF", "SETTLE"]
@@ -243,15 +254,18 @@ def draw_row(row, y):
 draw_row(NMOS_ROW, 0.0)
 draw_row(PMOS_ROW, ROW_P)
 draw_row(LONG_ROW, ROW_LONG)
+draw_row(LEAK_ROW, ROW_LEAK)
 
 
-# capacitor array: a ring of dummies around 25 units, common centroid about the middle unit
+# capacitor array: a ring of dummies around 25 units, the FB-to-PD units in common centroid about
+# the middle unit; both C_int units sit in the top inner row, so that their outlets cross only the
+# dummy ring and not the FB units (2.9 fF from INT_ON to FB in the first drawn core)
 PITCH = 5.6
 UNIT = 3.8
 ARRAY_X = 41.3
 ARRAY_Y = -42.4
 INNER = {(3, 1): "CX", (3, 2): "CX", (3, 3): "CX", (3, 4): "CX", (3, 5): "CX", (2, 4): "CX", (4, 2): "CX",
-         (2, 3): "INT_ON", (4, 3): "INT_OFF"}
+         (2, 5): "INT_ON", (4, 5): "INT_OFF"}
 TOP_NET = {"DUMMY": "VSS", "C": "FB", "CX": "FB", "INT_ON": "INT_ON", "INT_OFF": "INT_OFF"}
 BOTTOM_NET = {"DUMMY": "VSS", "C": "VSS", "CX": "PD", "INT_ON": "VSS", "INT_OFF": "VSS"}
 
@@ -313,7 +327,7 @@ def landing(net, left, middle, top_via2, top_via1, via4):
 
 # INT_ON, INT_OFF and FB leave upwards on TopMetal2, PD and VSS drop through Via4 to Metal4
 middle = ARRAY_Y + 6 * PITCH + UNIT + 2.65
-for (i, j), net in (((2, 3), "INT_ON"), ((3, 5), "FB"), ((4, 3), "INT_OFF")):
+for (i, j), net in (((2, 5), "INT_ON"), ((3, 5), "FB"), ((4, 5), "INT_OFF")):
     x, y = centre(i, j)
     square("TopVia2", x, y, 0.9)
     box("TopMetal2", x - 1.0, y - 1.0, x + 1.0, middle + 0.95)
