@@ -256,7 +256,7 @@ block run by the cell's designer. n/m marks a run that gave no figure.
        VLEAK four 0.15/4 um pFETs at 2.8 pA each), and the ON mirror is two long units with their
        wells on VDD.
      - ``floors`` (row bias_floors, at most 0.1): floor_ratio_max 0.0094 / n/m / 0.151, the ON mirror
-       being the worst at fast_hot (*open*). ``leak`` (row leak_floor, extracted core): 0.0040 / 0.0020 / 0.040.
+       being the worst at fast_hot (*open*). ``leak`` (row leak_floor, extracted core): 0.0006 / 0.0057 / 0.018.
    * - R2, P1
      - The OFF path and the ON copy sourced 7 and 10 pA into the integrators at fast_hot, against a
        leak of about 1 pA.
@@ -265,12 +265,12 @@ block run by the cell's designer. n/m marks a run that gave no figure.
        VDD beside INT, a level-shift ratio of 980 from identical units, a leak of 0.8 to 1.6 pA from
        one bench current. The ON copy still conducts its floor at fast_hot, because Mon's standing
        current lies below the mirror diode's floor.
-     - ``dcop`` (row zero_input_current, at most 0.13 pA, extracted core): 0.29 / n/m / 3.55 pA, the
+     - ``dcop`` (row zero_input_current, at most 0.13 pA, extracted core): 0.25 / n/m / 3.45 pA, the
        ON channel being the worse (*open*); the OFF channel's share was 0.056 / 0.044 / 0.130 pA in its
        designer's block run. ``leak`` (rows leak_current, integrator_sources, extracted core): leak
-       1.29 / 1.54 / 0.97 pA; the sources at the INT pin, which now include the settled
-       differentiator, 0.17 / 0.23 / 3.21 pA (*open*). ``restcur`` (row rest_current): n/m / n/m /
-       -0.54, the OFF channel a net source at fast_hot (*open*).
+       1.28 / 1.52 / 0.87 pA; the sources at the INT pin, which now include the settled
+       differentiator, 0.135 / 0.199 / 3.11 pA (*open*). ``restcur`` (row rest_current): n/m / n/m /
+       -0.87, the OFF channel a net source at fast_hot (*open*).
    * - R3
      - INT_ON rested 45 mV above VREST with the trip at 52 mV and a trip offset sigma of 12.5 mV, so
        a third of the mismatch samples fired under constant light; rshunt fed about 1 pA into the
@@ -278,7 +278,7 @@ block run by the cell's designer. n/m marks a run that gave no figure.
      - blocking
      - rshunt removed; every whole-pixel run starts from a power-on with all nodes at 0 V. The trip
        input is a stack of eight 0.6/0.13 um units, four times the area.
-     - ``trip`` (row trip_level, extracted core): trip 51.8 / 43.4 / 60.2 mV. ``tripoffset`` (row
+     - ``trip`` (row trip_level, extracted core): trip 51.9 / 43.4 / 60.3 mV. ``tripoffset`` (row
        trip_offset, trip stage alone): sigma 4.9 mV over 20 samples at typical. ``mismatch`` prints each sample's margin between the INT peak and its trip.
    * - R4
      - The held-charge gains put the ON threshold at 0.5 to 5% and the OFF threshold at 26 to 60%.
@@ -292,7 +292,7 @@ block run by the cell's designer. n/m marks a run that gave no figure.
      - Not fixed. Lowering FB by about 120 mV at slow_cold would take the OFF headroom at fast_hot
        under 3 UT, where it has 3 mV to spare.
      - ``dcop`` (rows amp_headroom, off_headroom, pd_level, extracted core): AMP headroom 458 / n/m /
-       847 mV, OFF headroom 4.07 / n/m / 3.09 UT, PD error 3.4 / n/m / 6.0 mV. At slow_cold and 10 nA
+       848 mV, OFF headroom 4.07 / n/m / 3.09 UT, PD error 3.4 / n/m / 6.0 mV. At slow_cold and 10 nA
        FB still creeps with AMP near the supply, so dcop prints no figure (*open*); a designer's block
        run gave 81 mV of AMP headroom there.
    * - R6
@@ -313,8 +313,9 @@ block run by the cell's designer. n/m marks a run that gave no figure.
        wake cell ends the hold when that current falls under a reference from VSET, with a timer as
        a minimum. FB drag in power-down (A6) is not reduced.
      - ``hold`` (rows hold_release, hold_minimum): release at 9.8 / 9.1 / 12.4 pA, minimum hold 103 /
-       79 / 66 us. ``wakeup`` (extracted core): ready 1637 us / n/m / 2172 us with 11 and 4 events
-       after the hold (*open*). ``wakecase``: 11 wrong-sign events at typical, n/m at slow_cold, 2 to 3
+       79 / 66 us. ``wakeup`` (extracted core): ready 1518 us / n/m / 2062 us with 11 and 3 events
+       after the hold, because GOFF is still coming down when the hold ends (*open*).
+       ``wakecase``: 1 event before the step at typical, n/m at slow_cold, 1 to 3 wrong-sign events
        at fast_hot (*open*).
    * - R8, P3
      - The injector's isolation device tunnelled 1.9 pA into PD at fast_hot and passed 44% of code 7
@@ -324,7 +325,7 @@ block run by the cell's designer. n/m marks a run that gave no figure.
        steered to VDD; the unit is 18 pA against the device's 415 pA at slow_cold. The loop-gain
        bench settles one closed loop and breaks it for the AC only.
      - ``injleak`` (rows injector_*): code-0 leak 0.10 / 0.04 / 0.39 pA, code error 0.7 / 0.06 /
-       3.4%, code-edge charge 1.40 / 1.15 / 1.91 fC (*open*, at most 0.1 fC; a fourth attempt was
+       3.4%, code-edge charge 1.40 / 1.15 / 1.90 fC (*open*, at most 0.1 fC; a fourth attempt was
        withdrawn after its review, J1 to J6). ``loopgain`` (row loop_phase_margin): 70.8 / n/m / 93.3
        degrees; at slow_cold the OFF margins are 36 to 42 degrees and the ON side does not settle at
        1 nA and 10 nA (*open*).
@@ -333,8 +334,8 @@ block run by the cell's designer. n/m marks a run that gave no figure.
      - major
      - Shot-noise hold of 20 us up to 100 pA, a mismatch window of 3 ms with each sample's margin, a
        threshold staircase in one run per light, faults aimed at short benches.
-     - The README's run-time table: the specification check took 73 minutes on 8 cores and about
-       530 minutes of run time with the extracted core (*open*). Noise from EN on and a 20 us largest
+     - The README's run-time table: the specification check took 104 minutes on 8 cores and about
+       585 minutes of CPU time with the extracted core, beside another designer's runs (*open*). Noise from EN on and a 20 us largest
        step halved a quiet typical run.
    * - P5
      - A dropped C_int unit would move no row, because restcur holds INT from a source.

@@ -39,75 +39,75 @@ The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gd
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/mosaicpixel.toml` of this revision on 8 cores (a worktree of the commit before the pending list and the README; its planted-fault phase was stopped, because the fault was then moved to a shorter bench). Every bench that instantiates the core (every whole-pixel bench, and dcop, leak, trip and restcur) simulates the core's extracted netlist from `signoff extract`; the handshakes, the wake-up hold, the injector and the periphery are simulated from their schematics, and loopgain, floors, hold and tripoffset instantiate schematic children of the core. The core's own row comes from `signoff run signoff/core.toml`. A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped with 'timestep too small' at the first request-latch edge after EN, or an operating point failed. Every row that is not met at every corner stands in `signoff/pending`, with its best figure.
+The figures below come from one whole `signoff run signoff/mosaicpixel.toml` of this revision on 8 cores (a worktree of commit 618b206, the second drawn core, before the pending list and the README were brought up to date). Every bench that instantiates the core (every whole-pixel bench, and dcop, leak, trip and restcur) simulates the core's extracted netlist from `signoff extract`; the handshakes, the wake-up hold, the injector and the periphery are simulated from their schematics, and loopgain, floors, hold and tripoffset instantiate schematic children of the core. The core's own row comes from `signoff run signoff/core.toml`. A row's figure is the worst over its `at` points at that corner. "n/m" marks a corner where at least one run gave no figure, because ngspice stopped with 'timestep too small' at the first request-latch edge after EN, or an operating point failed. Every row that is not met at every corner stands in `signoff/pending`, with its best figure.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| step_detect | at least 1 event | 1 at 10 nA, 0 at 10 pA | n/m | 0 (-30% at 10 pA), n/m at 10 nA | open |
-| step_no_wrong_sign | at most 0 events | 0 | n/m | 2 (-30% at 10 pA), n/m at 10 nA | open |
-| constant_quiet | at most 0 events | 0 | 0 at 100 pA and 1 nA, n/m at 10 pA and 10 nA | 6, n/m at 1 nA and 10 nA | open |
+| step_detect | at least 1 event | 1 (-30% at 10 nA), 0 (+30% at 10 nA, both at 10 pA) | n/m | 0 (-30% at 10 pA), n/m (-30% at 10 nA) | open |
+| step_no_wrong_sign | at most 0 events | 0 | n/m | 2 (-30% at 10 pA), n/m (-30% at 10 nA) | open |
+| constant_quiet | at most 0 events | 0 | 0 at 100 pA and 1 nA, n/m at 10 pA and 10 nA | 6 at 10 pA and 10 nA, n/m at 100 pA and 1 nA | open |
 | settle_slow_cold | at most 0 events | (slow_cold only) | n/m | (slow_cold only) | open |
-| loop_overshoot | at most 20% | 24.8% | n/m | 25.9% | open |
-| wakeup_time | at most 500 us | 1637 us | n/m | 2172 us | open |
-| wakeup_quiet | at most 0 events | 11 | n/m | 4 | open |
-| powerdown_current | at most 20 nA at 70 C | 12.3 nA (10 nA, 1.32 V) | 10.8 nA (10 nA, 1.32 V) | 19.6 nA (10 nA, 1.32 V) | met |
-| quiescent_current | at most 100 nA | 63.2 nA (10 nA), 55.0 nA (10 pA) | (typical only) | (typical only) | met |
-| mismatch_quiet | at most 0 events, 20 samples | 1 to 8 events in 19 samples | | | open |
-| mismatch_fire_on | at least 1 event, 20 samples | 0 in 17 samples | | | open |
+| loop_overshoot | at most 20% | 24.1% | n/m | 28.8% (+30%), n/m (-30%) | open |
+| wakeup_time | at most 500 us | 1518 us | n/m | 2062 us | open |
+| wakeup_quiet | at most 0 events | 11 | n/m | 3 | open |
+| powerdown_current | at most 20 nA at 70 C | 12.3 nA (10 nA, 1.32 V), n/m (dark, 1.32 V, 70 C) | 10.8 nA (10 nA, 1.32 V) | 19.6 nA (10 nA, 1.32 V) | open |
+| quiescent_current | at most 100 nA | 62.0 nA (10 nA), 54.6 nA (10 pA) | (typical only) | (typical only) | met |
+| mismatch_quiet | at most 0 events, 20 samples | 1 to 8 events in 18 samples | | | open |
+| mismatch_fire_on | at least 1 event, 20 samples | 0 in 14 samples | | | open |
 | mismatch_fire_off | at least 1 event, 20 samples | 1 in every sample | | | met |
 | function_typical | at least 4 edges | 4 of 5 | (typical only) | (typical only) | met |
 | function_corners | at least 4 edges | 4 of 5 | 3 of 5 | 4 of 5 | open |
-| latency_low_light (stretch) | at most 100 us | no event at 10 pA | n/m | 1240 us (+30%), no event (-30%) | stretch, missed |
+| latency_low_light (stretch) | at most 100 us | no event at 10 pA | n/m | 1814 us (+30%), no event (-30%) | stretch, missed |
 | threshold_nominal, threshold_flatness (stretch) | 15 to 25%; at most 30% | not finished in its limit | n/m | not finished in its limit | stretch, not measured |
 
 Rows of the project at every corner (block benches and whole-pixel cases):
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| wake_step_detect, wake_step_no_wrong_sign | at least 1, at most 0 | 1 and 8, 7 wrong | 0 (+30%), n/m | 3 and 4, 3 wrong | open |
-| wake_long_off_quiet, _step, _wrong | 0, at least 1, 0 | 0, 10, 1 | n/m | 0, 3, 2 | open |
-| wake_dimmed_quiet, _step, _wrong | 0, at least 1, 0 | 0, 0, 11 | n/m | 0, 2, 3 | open |
-| rest_current | 0.5 to 2 | n/m | n/m | -0.54 (OFF channel) | open |
+| wake_step_detect, wake_step_no_wrong_sign | at least 1, at most 0 | 0 and 10, 8 wrong | 0 (+30%), n/m | 2 and 4, 3 wrong | open |
+| wake_long_off_quiet, _step, _wrong | 0, at least 1, 0 | 1, 10, 0 | n/m | 0, 4, 1 | open |
+| wake_dimmed_quiet, _step, _wrong | 0, at least 1, 0 | n/m | n/m | 1, 1, 3 | open |
+| rest_current | 0.5 to 2 | n/m | n/m | -0.87 (OFF channel) | open |
 | bias_floors | at most 0.1 | 0.0094 | n/m | 0.151 | open |
-| zero_input_current | at most 0.13 pA | 0.29 pA | n/m | 3.55 pA | open |
-| amp_headroom | at least 200 mV | 458 mV | n/m | 847 mV | open |
+| zero_input_current | at most 0.13 pA | 0.25 pA | n/m | 3.45 pA | open |
+| amp_headroom | at least 200 mV | 458 mV | n/m | 848 mV | open |
 | off_headroom | at least 3 UT | 4.07 | n/m | 3.09 | open |
 | pd_level | at most 50 mV | 3.4 mV | n/m | 6.0 mV | open |
 | loop_phase_margin | at least 60 degrees | 70.8 | n/m (OFF 36 to 42) | 93.3 | open |
-| leak_current | 0.8 to 1.6 pA | 1.29 | 1.54 | 0.97 | met |
-| leak_floor | at most 0.1 | 0.0040 | 0.0020 | 0.040 | met |
-| integrator_sources | at most 0.13 pA | 0.17 pA | 0.23 pA | 3.21 pA | open |
-| trip_level, trip_offset | 40 to 65 mV; sigma at most 6 mV | 51.8 mV, sigma 4.9 mV (tripoffset, 20 samples) | 43.4 mV | 60.2 mV | met |
-| request_swing, vrest_level, vrest_kick | at least 0.9; at least 120 mV; at most 5 mV | 1.00, 315 mV, 3.74 mV | 1.00, 417 mV, 2.79 mV | 1.00, 199 mV, 4.97 mV | met |
+| leak_current | 0.8 to 1.6 pA | 1.28 | 1.52 | 0.87 | met |
+| leak_floor | at most 0.1 | 0.0006 | 0.0057 | 0.018 | met |
+| integrator_sources | at most 0.13 pA | 0.135 pA | 0.199 pA | 3.11 pA | open |
+| trip_level, trip_offset | 40 to 65 mV; sigma at most 6 mV | 51.9 mV, sigma 4.9 mV (tripoffset, 20 samples) | 43.4 mV | 60.3 mV | met |
+| request_swing, vrest_level, vrest_kick | at least 0.9; at least 120 mV; at most 5 mV | 1.00, 315 mV, 3.49 mV | 1.00, 417 mV, 2.60 mV | 1.00, 199 mV, 4.66 mV | met |
 | request_line_rest | at least 0.9 | 1.00 | 1.00 | 0.997 | met |
 | hold_release, hold_minimum | 5 to 20 pA; 40 to 150 us | 9.8 pA, 103 us | 9.1 pA, 79 us | 12.4 pA, 66 us | met |
 | injector_code0_leak, _en_low_leak, _code_error | at most 0.5 pA, 0.5 pA, 10% | 0.10 pA, 0.05 pA, 0.7% | 0.04 pA, 0.02 pA, 0.06% | 0.39 pA, 0.09 pA, 3.4% | met |
-| injector_code_edge | at most 0.1 fC | 1.40 fC | 1.15 fC | 1.91 fC | open |
-| core_int_rise (signoff/core.toml, extracted) | 5% windows | 29.7 mV | 46.0 mV | 69.2 mV | met |
+| injector_code_edge | at most 0.1 fC | 1.40 fC | 1.15 fC | 1.90 fC | open |
+| core_int_rise (signoff/core.toml, extracted) | 5% windows | 31.1 mV | 49.7 mV | 75.9 mV | met |
 
-In the previous revision's run, with the core's schematic and without wire estimates, step_detect was met at typical for three of four steps, loop_overshoot was 15.8%, every measured mismatch sample stayed quiet under constant light and fired on both steps, and function gave 5 of 5 edges. The extracted core puts 19.8 fF of wiring on INT_ON beside its 22.3 fF capacitor and 50.7 fF on FB, so INT rises about 45% less for the same charge and FB settles for 1.5 to 2.2 ms after the hold. The design failures describe it.
+With the core's schematic and without wire estimates, step_detect was met at typical for three of four steps, loop_overshoot was 15.8%, every measured mismatch sample stayed quiet under constant light and fired on both steps, and function gave 5 of 5 edges. The second drawn core still carries 11.4 fF of wiring on INT_ON beside its 22.3 fF capacitor and 45.8 fF on GOFF. GOFF, the OFF follower's gate, then comes down over more than a millisecond after EN, the hold ends before it has arrived, and the OFF channel fires after every wake-up. The design failures describe it.
 
-The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS in its own run: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 360 fF of extracted wiring, the core row at every corner, and the planted layout fault caught.
+The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS in its own run: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 363 fF of extracted wiring over 13,558 um², the core row at every corner, and the planted layout fault caught (run on commit 618b206).
 
-Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, as the sum over each bench's runs of their wall time (eight runs at once, so each figure includes the load of the others) and its longest single run. The specification check took 73 minutes there. The clean-clone run of `bash .ci/run` on the commit with this pending list (empty HOME) passed in 77 minutes of wall time and 526 minutes of CPU time on 8 cores: the specification check 4470 s (SIGNOFF OPEN, 17 of 53 items passed, every failure pending), the planted fault 42 s, and `signoff/core.toml` SIGNOFF PASS. Its run times per bench were within 10% of the table below (mismatch 161 min, step 72, function 67 with a longest run of 25.5 min, constant 55, wakecase 41, ringing 33, trip 25, wakeup 24).
+Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, as the sum over each bench's runs of their wall time (eight runs at once, so each figure includes the load of the others) and its longest single run. The specification check took 104 minutes there and 585 minutes of CPU time, with up to two runs of another designer's work beside it, so these times are high by roughly a quarter. The previous revision's clean-clone run of `bash .ci/run` passed in 77 minutes of wall time and 526 minutes of CPU time.
 
 | Bench | Runs | Thread time | Longest run |
 |---|---|---|---|
-| mismatch | 20 | 171 min | 11.7 min |
-| step | 18 | 65 min | 6.8 min |
-| function | 3 | 64 min | 25.1 min |
-| constant | 12 | 51 min | 7.3 min |
-| wakecase | 6 | 40 min | 14.0 min |
-| ringing | 6 | 32 min | 6.6 min |
-| wakeup | 3 | 25 min | 13.8 min |
-| trip (on the core) | 3 | 24 min | 9.6 min |
-| powerdown | 12 | 17 min | 1.8 min |
+| mismatch | 20 | 228 min | 14.2 min |
+| step | 18 | 120 min | 13.7 min |
+| constant | 12 | 111 min | 17.7 min |
+| function | 3 | 70 min | 25.8 min |
+| ringing | 6 | 56 min | 11.0 min |
+| wakeup | 3 | 39 min | 21.7 min |
+| wakecase | 6 | 36 min | 16.0 min |
+| trip (on the core) | 3 | 29 min | 11.8 min |
+| powerdown | 12 | 29 min | 3.2 min |
 | threshold | 3 | stopped at its limit at typical and fast_hot | |
-| quiescent | 2 | 9 min | 6.4 min |
-| tripoffset (20 mismatch samples) | 20 | 6 min | 0.3 min |
-| floors, loopgain, dcop, leak | 12 | 18 min | 4.2 min |
-| restcur, reqline, hold, injleak | 18 | 8 min | 0.9 min |
-| total (threshold aside) | 138 | about 530 min | |
+| quiescent | 2 | 13 min | 9.1 min |
+| tripoffset (20 mismatch samples) | 20 | 5 min | 0.3 min |
+| floors, loopgain, dcop, leak | 12 | 20 min | 4.8 min |
+| restcur, reqline, hold, injleak | 18 | 12 min | 1.1 min |
+| total (threshold aside) | 138 | about 770 min of wall time per run, summed | |
 
 Noise values that start at EN, a 20 us largest step in the noisy benches and the receiver clock from shortly before EN cut a typical step run from 300 to 164 s and a typical function run from 26 to 18 minutes on the schematic. The extracted core and the pixel firing at fast_hot took that back: the mismatch samples fire under constant light on the extracted core, and every fast_hot run fires continuously through the ON copy's floor. The total stays far over the budget below, and the overrun is in the pending list.
 

@@ -131,7 +131,47 @@ Figures in this section are from the block benches `hold` and `injleak` on the s
 
 Figures in this section are from the block benches on the extracted core (`signoff sim signoff/mosaicpixel.toml BENCH`, with the core listed with its layout).
 
-**Extracted core misses a step and fires after wake-up.** With the drawn core in place of the schematic, a +30% step at 100 pA and typical gave no event within 5 ms, and a step 500 us after EN gave one ON event and seven OFF events in the first 0.7 ms after the hold. The extracted netlist puts 19.8 fF of wiring on INT_ON (3.9 fF of it to INT_OFF and 2.9 fF to FB) beside the 22.3 fF capacitor, and the leak bench measures 53 fF on INT with the trip stage against 29 fF in the schematic, so INT rises about 45% less for the same charge. FB carries 50.7 fF of wiring, which slows its settling after the hold. Shorter INT wiring in the drawn core is the fix. Not fixed.
+**Extracted core misses a step and fires after wake-up.** With the drawn core in place of the schematic, a +30% step at 100 pA and typical gave no event within 5 ms, and a step 500 us after EN gave one ON event and seven OFF events in the first 0.7 ms after the hold. The extracted netlist puts 19.8 fF of wiring on INT_ON (3.9 fF of it to INT_OFF and 2.9 fF to FB) beside the 22.3 fF capacitor, and the leak bench measures 53 fF on INT with the trip stage against 29 fF in the schematic, so INT rises about 45% less for the same charge. FB carries 50.7 fF of wiring. The second drawn core below shortens the INT wiring; the step at 10 pA is still missed.
+
+**Wiring of the first drawn core, net by net.** The ringing and wakeup benches were run at typical on the first drawn core's extracted netlist with the wiring capacitance of one group of nets taken out at a time (private configurations that give `signoff sim` the edited netlist through the core's `extracted` key; they are not part of the project).
+
+| Wiring removed | Overshoot, +30% at 10 nA | Events after the wake-up | Ready time |
+|---|---|---|---|
+| none | 24.8% | 11 | 1637 us |
+| INT_ON, INT_OFF | 24.5% | 14 | 1518 us |
+| FB | 29.5% | 11 | 1538 us |
+| AMP | 22.2% | 10 | 1516 us |
+| DON, NCOPY, NTOP | 23.0% | 9 | 1454 us |
+| PD | 24.3% | 10 | 1515 us |
+| GOFF, SHIFT, DOFF, LOFF | 21.3% | 0 | 513 us |
+| all of it (schematic) | 15.8% | 0 | 341 us |
+
+The overshoot comes from several nets (GOFF and SHIFT, AMP, DON), and the wiring on FB lowers it, because FB is the loop's dominant pole. The wake-up failure comes from GOFF and SHIFT. In power-down GOFF sits at VDD, and after EN only the 100 pA level-shift sink pulls it down, through about 65 fF of device and 45 to 55 fF of wiring capacitance. Until it arrives the OFF follower is off, so the settle detector sees no OFF current and the hold ends at its minimum timer, about 210 us after EN. GOFF then arrives, FB slides and the OFF channel fires.
+
+**Second drawn core.** The integrator's resets and switches, the two leak devices (in a row of their own) and the OFF follower with its limit were placed at the array's INT and FB outlets, the level shift beside the OFF follower, both C_int units in the top inner row of the array, so that their outlets cross only the dummy ring, and empty tracks beside AMP, DON, SHIFT and GOFF. Extracted wiring (`signoff extract` of commit 618b206), first and second drawn core:
+
+| Net | First | Second |
+|---|---|---|
+| INT_ON | 19.8 fF | 11.4 fF |
+| INT_OFF | 18.8 fF | 13.5 fF |
+| FB | 50.7 fF | 43.0 fF |
+| GOFF | 54.7 fF | 45.8 fF |
+| SHIFT | 53.6 fF | 40.7 fF |
+| DON | 27.5 fF | 22.5 fF |
+| AMP | 29.3 fF | 30.1 fF |
+
+At typical (`signoff sim`, extracted core) the overshoot fell from 24.8% to 24.1%, and the wake-up still gives 11 OFF events with a ready time of 1518 us. The INT_ON rise in corestep grew from 29.7, 46.0 and 69.2 mV to 31.1, 49.7 and 75.9 mV at typical, slow_cold and fast_hot. Most of the wiring left on GOFF and SHIFT lies inside the 70-finger shift devices, so the layout cannot bring the wake-up back on its own; the circuit must keep the hold until GOFF has arrived. Not fixed.
+
+**OFF follower's gate late after power-down.** In power-down goffup holds GOFF at VDD, and the shift device's diffusion on GOFF, inside the SHIFT well, lifts SHIFT to about 0.1 V under it. After EN, PD's coupling lifts FB by about 0.2 V and AMP sits at its floor, and only the 100 pA sink brings GOFF and SHIFT down. Three pull-downs on GOFF were tried on the second drawn core (cell and layout edited together, LVS matched, wakeup at 100 pA on the extracted core, in a separate work tree):
+
+| Pull-down on GOFF | Typical | fast_hot |
+|---|---|---|
+| none | 11 OFF events, ready 1518 us | 3 OFF events, ready 2062 us |
+| 0.3/1 um pFET, gate on SHIFT, drain on EN_N | 11 events, ready 1547 us | not run |
+| 0.15/1 um pFET, gate on AMP, drain on EN_N | 0 events, ready 329 us | 1 ON event, ready 2964 us |
+| 0.15/5 um pFET, gate on AMP, drain on EN_N | 0 events, ready 480 us | 0 events, ready 1396 us |
+
+A gate on SHIFT has only the 0.1 V between SHIFT and GOFF to work with. A gate on AMP works at typical, but at fast_hot GOFF rests only 0.19 V above AMP, so the 0.15/5 um device still takes about a seventh of the sink there. With it the OFF headroom at fast_hot falls from 3.09 to 3.04 UT, the zero-input current into INT_ON rises by 0.07 pA, the power-down current at fast_hot rises from 19.58 to 19.78 nA against the 20 nA limit, and the phase margin at typical falls from 70.8 to 69.3 degrees. At slow_cold the wakeup run still stops with timestep too small. The fast_hot ready time stays open because FB then falls slowly at the OFF follower's small drive. The change was not merged in this revision, because it came after the revision's sign-off run had started and has not been through the whole-pixel benches or a review. The next step is to keep SHIFT from rising in power-down, so that a pull-down gated by SHIFT is off at every corner at its operating point. Not fixed.
 
 **FB-held operating point failed at slow_cold.** The block benches held FB at 0.95 V and let go at 50 us, and at slow_cold the operating point failed with 'timestep too small'. The benches that instantiate the core now start from a power-on with every node at 0 V, and FB settles from empty with the follower limits bypassed until RUN rises at 1 ms.
 
