@@ -35,7 +35,7 @@ The bench bias generators in benches/include (bias_loop, bias_handshake, bias_in
 
 ![The drawn core](doc/layout.png)
 
-The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gds). The capacitor array below the transistors holds C (16 units), the FB-to-PD capacitor (7 units) and both C_int (one unit each) in a common-centroid arrangement inside a ring of dummy units.
+The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gds). The capacitor array below the transistors holds C (16 units) and the FB-to-PD capacitor (7 units) in a common-centroid arrangement, and both C_int (one unit each) in its top inner row, inside a ring of dummy units. The integrator's devices, the OFF follower and the level shift sit above the array's outlets, so that INT, FB and GOFF stay short.
 
 ## Results
 
@@ -108,6 +108,8 @@ Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, a
 | floors, loopgain, dcop, leak | 12 | 20 min | 4.8 min |
 | restcur, reqline, hold, injleak | 18 | 12 min | 1.1 min |
 | total (threshold aside) | 138 | about 770 min of wall time per run, summed | |
+
+The clean-clone run of `bash .ci/run` on commit 3f5f211 (empty HOME, a copy of the shared lock beside it) passed in 82 minutes of wall time and 560 minutes of CPU time on 8 cores: pytest 103 passed, the receiver testbench 462 passed and 0 failed, the specification check 4744 s (SIGNOFF OPEN, 16 of 53 items passed, every failure pending), the planted circuit fault 49 s, and `signoff/core.toml` SIGNOFF PASS with its layout fault caught. Its thread time per bench, summed over the runs, with the longest run: mismatch 186 min (11.4), step 83 (8.4), function 67 (24.9), constant 67 (10.2), wakecase 34 (14.3), ringing 33 (6.6), wakeup 26 (15.5), trip 23 (9.4), powerdown 17 (1.9), quiescent 11 (7.8), and under 6 min for each block bench.
 
 Noise values that start at EN, a 20 us largest step in the noisy benches and the receiver clock from shortly before EN cut a typical step run from 300 to 164 s and a typical function run from 26 to 18 minutes on the schematic. The extracted core and the pixel firing at fast_hot took that back: the mismatch samples fire under constant light on the extracted core, and every fast_hot run fires continuously through the ON copy's floor. The total stays far over the budget below, and the overrun is in the pending list.
 
