@@ -476,3 +476,24 @@ injector restored, so the code-edge row stays open.
      - major
      - Not fixed. It bears on the self-test, which is not built yet.
      - ``injleak`` with six mismatch samples at typical.
+
+Condition of use
+----------------
+
+One finding from whole-pixel runs outside the project, reported in issue 17 and not rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench and figure
+   * - U1
+     - EN high through power-up: RUN rises with the supply, the hold is skipped and both requests
+       latch.
+     - major
+     - Not fixed in the circuit; EN must stay low until the supply settles.
+     - None; benches raise EN after power-on.

@@ -33,6 +33,23 @@ This second cut is the whole pixel at transistor level with the receiver logic t
 
 The bench bias generators in benches/include (bias_loop, bias_handshake, bias_injector, bias_wake) are stacks of the same units as their pixel copies, each fed by one bench current.
 
+| Bias net | Generator | Units | Bench current | Line capacitor |
+|---|---|---|---|---|
+| VAB | bias_loop | sixteen 0.15/0.13 um nFETs in series | 100 pA | none beyond the generator |
+| VLIMP | bias_loop | three 0.15/8 um pFETs in series | 30 pA | none beyond the generator |
+| VLIMN | bias_loop | sixteen 0.15/0.13 um nFETs in series, down to VREST | 120 pA | none beyond the generator |
+| VLEAK | bias_handshake | four 0.15/4 um pFETs in parallel, sources on VREST | 2.8 pA each (11.2 pA) | 1 pF |
+| VTRIP | bias_handshake | one 0.6/4 um pFET | 8 nA | 1 pF |
+| VREFR | bias_handshake | four 0.3/0.13 um nFETs in series | 0.4 nA | 1 pF |
+| VPU | bias_handshake | one 0.5/1 um pFET | 100 nA | 1 pF |
+| VSET | bias_wake | four 0.15/16 um sense units in parallel | 15 pA each (60 pA) | 1 pF |
+| VTEST | bias_injector | four stacks of eight 0.15/0.13 um nFETs in series | 18 pA each (72 pA) | 1 pF |
+| VPDREF | benches/include/rig.spice | a 0.3 V source through 10 kOhm | | none |
+
+The results tables are for these generators and currents. Two benches depart from them: loopgain sets the limit current to 120 pA (VLIMN 480 pA), so that the limits do not hide the followers' transconductance, and floors, reqline and hold take VPDREF straight from the 0.3 V source.
+
+**Power-up and wake-up.** When EN rises, the wake-up hold lets the loop settle with the follower limits bypassed, and the RUN latch sets once the minimum-hold timer has run out and the settle comparator finds the current into SETTLE under the VSET reference. EN must be low until the supply has settled. The RUN latch is cleared only while EN is low, so if EN is high through power-up the wake-up hold is skipped and the pixel fails to start as specified.
+
 ![The drawn core](doc/layout.png)
 
 The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gds). The capacitor array below the transistors holds C (16 units) and the FB-to-PD capacitor (7 units) in a common-centroid arrangement, and both C_int (one unit each) in its top inner row, inside a ring of dummy units. The integrator's devices, the OFF follower and the level shift sit above the array's outlets, so that INT, FB and GOFF stay short.
@@ -55,10 +72,12 @@ The figures below come from one whole `signoff run signoff/mosaicpixel.toml` of 
 | mismatch_quiet | at most 0 events, 20 samples | 1 to 8 events in 18 samples | | | open |
 | mismatch_fire_on | at least 1 event, 20 samples | 0 in 14 samples | | | open |
 | mismatch_fire_off | at least 1 event, 20 samples | 1 in every sample | | | met |
-| function_typical | at least 4 edges | 4 of 5 | (typical only) | (typical only) | met |
-| function_corners | at least 4 edges | 4 of 5 | 3 of 5 | 4 of 5 | open |
+| function_typical | at least 4 of 5 light edges between 100 pA and 200 pA | 4 of 5 | (typical only) | (typical only) | met |
+| function_corners | at least 4 of 5 light edges between 100 pA and 200 pA | 4 of 5 | 3 of 5 | 4 of 5 | open |
 | latency_low_light (stretch) | at most 100 us | no event at 10 pA | n/m | 1814 us (+30%), no event (-30%) | stretch, missed |
 | threshold_nominal, threshold_flatness (stretch) | 15 to 25%; at most 30% | not finished in its limit | n/m | not finished in its limit | stretch, not measured |
+
+With 30% edges at 100 pA the pixel fails these rows at typical, because the +30% edges give no event (see step_detect).
 
 Rows of the project at every corner (block benches and whole-pixel cases):
 
@@ -85,7 +104,7 @@ Rows of the project at every corner (block benches and whole-pixel cases):
 | injector_code_edge | at most 0.1 fC | 1.40 fC | 1.15 fC | 1.90 fC | open |
 | core_int_rise (signoff/core.toml, extracted) | 5% windows | 31.1 mV | 49.7 mV | 75.9 mV | met |
 
-With the core's schematic and without wire estimates, step_detect was met at typical for three of four steps, loop_overshoot was 15.8%, every measured mismatch sample stayed quiet under constant light and fired on both steps, and function gave 5 of 5 edges. The second drawn core still carries 11.4 fF of wiring on INT_ON beside its 22.3 fF capacitor and 45.8 fF on GOFF. GOFF, the OFF follower's gate, then comes down over more than a millisecond after EN, the hold ends before it has arrived, and the OFF channel fires after every wake-up. The design failures describe it.
+With the core's schematic and without wire estimates, step_detect was met at typical for three of four steps, loop_overshoot was 15.8%, every measured mismatch sample stayed quiet under constant light and fired on both steps, and function gave 5 of 5 light edges between 100 pA and 200 pA. The second drawn core still carries 11.4 fF of wiring on INT_ON beside its 22.3 fF capacitor and 45.8 fF on GOFF. GOFF, the OFF follower's gate, then comes down over more than a millisecond after EN, the hold ends before it has arrived, and the OFF channel fires after every wake-up. The design failures describe it.
 
 The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS in its own run: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 363 fF of extracted wiring over 13,558 um², the core row at every corner, and the planted layout fault caught (run on commit 618b206).
 
