@@ -77,7 +77,7 @@ The figures below come from one whole `signoff run signoff/mosaicpixel.toml` of 
 | latency_low_light (stretch) | at most 100 us | no event at 10 pA | n/m | 1814 us (+30%), no event (-30%) | stretch, missed |
 | threshold_nominal, threshold_flatness (stretch) | 15 to 25%; at most 30% | not finished in its limit | n/m | not finished in its limit | stretch, not measured |
 
-With 30% edges at 100 pA the pixel fails these rows at typical, because the +30% edges give no event (see step_detect).
+With 30% edges at 100 pA the pixel fails these rows at typical, because the +30% edges give no event (see step_detect). Run behind it: the function bench at typical on the extracted core, outside CI on this revision, with its light changed to five 30% edges 5 ms apart from 100 pA (up, down, up, down, up); 2 of 5 edges, no ON event, and an OFF event on each -30% edge.
 
 Rows of the project at every corner (block benches and whole-pixel cases):
 
