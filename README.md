@@ -128,7 +128,7 @@ Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, a
 | restcur, reqline, hold, injleak | 18 | 12 min | 1.1 min |
 | total (threshold aside) | 138 | about 770 min of wall time per run, summed | |
 
-The clean-clone run of `bash .ci/run` on commit 3f5f211 (empty HOME, a copy of the shared lock beside it) passed in 82 minutes of wall time and 560 minutes of CPU time on 8 cores: pytest 103 passed, the receiver testbench 462 passed and 0 failed, the specification check 4744 s (SIGNOFF OPEN, 16 of 53 items passed, every failure pending), the planted circuit fault 49 s, and `signoff/core.toml` SIGNOFF PASS with its layout fault caught. Its thread time per bench, summed over the runs, with the longest run: mismatch 186 min (11.4), step 83 (8.4), function 67 (24.9), constant 67 (10.2), wakecase 34 (14.3), ringing 33 (6.6), wakeup 26 (15.5), trip 23 (9.4), powerdown 17 (1.9), quiescent 11 (7.8), and under 6 min for each block bench.
+The clean-clone run of `bash .ci/run` on commit 6ba0a47 (empty HOME, a copy of the shared lock beside it) passed in 35 minutes of wall time on 8 cores, with one other ngspice run beside it for its first 20 minutes: pytest 103 passed, the receiver testbench 462 passed and 0 failed, the specification check 2041 s (SIGNOFF OPEN, 16 of 53 items passed, every failure pending), the planted circuit fault 21 s, and `signoff/core.toml` SIGNOFF PASS with its layout fault caught. The function, hold and injector figures it printed are those of the tables above. Its thread time per bench, the sum of its runs' wall times taken from the file times of their run folders, with the longest run: function 86 min (29.6), mismatch 71 (4.8), step 40 (4.5), constant 31 (4.5), ringing 15 (2.9), wakecase 14 (5.8), wakeup 12 (6.8), trip 9 (3.9), powerdown 8 (1.0), threshold 7 (6.3; its fast_hot run left no end time), quiescent 4 (3.0), and under 3 min for each block bench, about 310 min in all. The threshold run at typical stopped with timestep too small at 100 pA in this run, where it had been stopped at its limit before. The clean-clone run on commit 3f5f211 took 82 minutes of wall time and 560 minutes of CPU time, on a machine with other runs beside it.
 
 Noise values that start at EN, a 20 us largest step in the noisy benches and the receiver clock from shortly before EN cut a typical step run from 300 to 164 s and a typical function run from 26 to 18 minutes on the schematic. The extracted core and the pixel firing at fast_hot took that back: the mismatch samples fire under constant light on the extracted core, and every fast_hot run fires continuously through the ON copy's floor. The total stays far over the budget below, and the overrun is in the pending list.
 
