@@ -127,7 +127,7 @@ Figures in this section are from the block benches `hold` and `injleak` on the s
 
 **Run time spent where nothing happens.** A whole-pixel run spent about 70% of its time points in the 10 ms power-on before EN, because every held value of the shot-noise source is a breakpoint and the largest step was 5 us. The noise now starts at EN, the whole-pixel benches that carry noise take a largest step of 20 us, and the function bench starts the receiver's clock 100 us before EN. At typical a step run fell from 300 s to 164 s with the same events (2 ON events, latency 134 and 130 us), and a ringing run with a 5 us largest step gave an overshoot of 18.3% against 15.8% at 1 us, because the settled level of PD moved by 0.17 mV, so the ringing bench keeps its 1 us step.
 
-**Pixel does not start when EN rises with the supply.** The RUN latch in the wake-up cell is cleared only while EN is low. In whole-pixel runs with EN high through a supply ramp of 10 us or 10 ms, at 100 pA and at typical, slow_cold and fast_hot (runs outside the project, reported in issue 17 and not rerun here), RUN came up with the supply, so the wake-up hold and its limit bypass were skipped. Both requests latched during the 10 us ramp at every corner, and at slow_cold PD was still 3 mV (10 us ramp) and 67 mV (10 ms ramp) 6 ms after the supply was up, against its 0.3 V working point. The project's benches raise EN 10 ms after the power-on, so none of them reaches this case. Fix: a condition of use, stated in the MosaicPixel overview under Block diagram, Power-up and wake-up: EN must be low until the supply has settled. The circuit has no power-on clear of the RUN latch; not fixed in the circuit.
+**Pixel does not start when EN rises with the supply.** The RUN latch in the wake-up cell is cleared only while EN is low. In whole-pixel runs with EN high through a supply ramp of 10 us or 10 ms, at 100 pA and at typical, slow_cold and fast_hot (runs outside the project, reported in issue 17 and not rerun here), RUN came up with the supply, so the wake-up hold and its limit bypass were skipped. Both requests latched during the 10 us ramp at every corner, and at slow_cold PD was still 3 mV (10 us ramp) and 67 mV (10 ms ramp) 6 ms after the supply was up, against its 0.3 V working point. The project's benches raise EN 10 ms after the power-on, so none of them reaches this case. Fix: a condition of use, in the MosaicPixel overview under Block diagram, Power-up and wake-up. Not fixed in the circuit, which has no power-on clear of the RUN latch.
 
 ## Second cut: rows on the extracted core
 
