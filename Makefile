@@ -9,10 +9,10 @@ all: rtl function
 
 include rtl/rtl.mk
 
-function: rtl
+function: rtl layout
 	signoff sim $(CONFIG) function --corner typical
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:

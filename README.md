@@ -108,27 +108,27 @@ With the core's schematic and without wire estimates, step_detect was met at typ
 
 The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS in its own run: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 363 fF of extracted wiring over 13,558 um², the core row at every corner, and the planted layout fault caught (run on commit 618b206).
 
-Run time of the whole `signoff run signoff/mosaicpixel.toml` above on 8 cores, as the sum over each bench's runs of their wall time (eight runs at once, so each figure includes the load of the others) and its longest single run. The specification check took 104 minutes there and 585 minutes of CPU time, with up to two runs of another designer's work beside it, so these times are high by roughly a quarter. The previous revision's clean-clone run of `bash .ci/run` passed in 77 minutes of wall time and 526 minutes of CPU time.
+Run time of the clean-clone run of `bash .ci/run` on commit 336fc3e (empty HOME, a copy of the shared lock beside it, nothing else running), which passed in 37 minutes of wall time on 8 cores: pytest 103 passed, the receiver testbench 462 passed and 0 failed, the specification check 2145 s (SIGNOFF OPEN, 16 of 53 items passed, every failure pending), the planted circuit fault 20 s, and `signoff/core.toml` SIGNOFF PASS with its layout fault caught. A bench's thread time is the sum of its runs' wall times, taken from the file times of their run folders, with eight runs at once, so each figure includes the load of the others.
 
 | Bench | Runs | Thread time | Longest run |
 |---|---|---|---|
-| mismatch | 20 | 228 min | 14.2 min |
-| step | 18 | 120 min | 13.7 min |
-| constant | 12 | 111 min | 17.7 min |
-| function | 3 | 70 min | 25.8 min |
-| ringing | 6 | 56 min | 11.0 min |
-| wakeup | 3 | 39 min | 21.7 min |
-| wakecase | 6 | 36 min | 16.0 min |
-| trip (on the core) | 3 | 29 min | 11.8 min |
-| powerdown | 12 | 29 min | 3.2 min |
-| threshold | 3 | stopped at its limit at typical and fast_hot | |
-| quiescent | 2 | 13 min | 9.1 min |
-| tripoffset (20 mismatch samples) | 20 | 5 min | 0.3 min |
-| floors, loopgain, dcop, leak | 12 | 20 min | 4.8 min |
-| restcur, reqline, hold, injleak | 18 | 12 min | 1.1 min |
-| total (threshold aside) | 138 | about 770 min of wall time per run, summed | |
+| function | 3 | 89 min | 30.3 min |
+| mismatch | 20 | 85 min | 5.4 min |
+| step | 18 | 35 min | 3.3 min |
+| constant | 12 | 25 min | 3.8 min |
+| wakecase | 6 | 15 min | 6.6 min |
+| ringing | 6 | 14 min | 3.0 min |
+| trip (on the core) | 3 | 12 min | 4.6 min |
+| wakeup | 3 | 11 min | 6.4 min |
+| threshold | 3 | 8 min (its fast_hot run left no end time) | 7.5 min |
+| powerdown | 12 | 7 min | 0.9 min |
+| quiescent | 2 | 4 min | 2.9 min |
+| tripoffset (20 mismatch samples) | 20 | 2 min | 0.1 min |
+| floors, loopgain, dcop, leak | 12 | 7 min | 1.7 min |
+| restcur, reqline, hold, injleak | 18 | 5 min | 0.6 min |
+| total | 138 | about 318 min | |
 
-The clean-clone run of `bash .ci/run` on commit 6ba0a47 (empty HOME, a copy of the shared lock beside it) passed in 35 minutes of wall time on 8 cores, with one other ngspice run beside it for its first 20 minutes: pytest 103 passed, the receiver testbench 462 passed and 0 failed, the specification check 2041 s (SIGNOFF OPEN, 16 of 53 items passed, every failure pending), the planted circuit fault 21 s, and `signoff/core.toml` SIGNOFF PASS with its layout fault caught. The function, hold and injector figures it printed are those of the tables above. Its thread time per bench, the sum of its runs' wall times taken from the file times of their run folders, with the longest run: function 86 min (29.6), mismatch 71 (4.8), step 40 (4.5), constant 31 (4.5), ringing 15 (2.9), wakecase 14 (5.8), wakeup 12 (6.8), trip 9 (3.9), powerdown 8 (1.0), threshold 7 (6.3; its fast_hot run left no end time), quiescent 4 (3.0), and under 3 min for each block bench, about 310 min in all. The threshold run at typical stopped with timestep too small at 100 pA in this run, where it had been stopped at its limit before. The clean-clone run on commit 3f5f211 took 82 minutes of wall time and 560 minutes of CPU time, on a machine with other runs beside it.
+Against the budget below (30 minutes on 8 cores, 120 minutes of thread time, no run over 5 minutes), the run misses all three.
 
 Noise values that start at EN, a 20 us largest step in the noisy benches and the receiver clock from shortly before EN cut a typical step run from 300 to 164 s and a typical function run from 26 to 18 minutes on the schematic. The extracted core and the pixel firing at fast_hot took that back: the mismatch samples fire under constant light on the extracted core, and every fast_hot run fires continuously through the ON copy's floor. The total stays far over the budget below, and the overrun is in the pending list.
 
@@ -157,10 +157,10 @@ The project needs the sign-off tool `signoff`, ngspice 45 with the PDK's OSDI mo
 
 | Command | What it does |
 |---|---|
-| `make` | builds the receiver logic from source (build/receiver.vvp) and runs the function bench at typical, printing its figures |
+| `make` | builds the receiver logic from source (build/receiver.vvp), draws the core (build/gds/core.gds) and runs the function bench at typical on its extracted netlist, printing its figures |
 | `make layout` | draws the core with layout/core.py under `$PYTHON_EXE` (build/gds/core.gds) |
 | `make test` | builds the logic and the drawn core, runs the measurement tests (pytest), the receiver's Icarus testbench, `signoff run signoff/mosaicpixel.toml` and `signoff run signoff/core.toml`, then prints `signoff/pending` |
-| `make sim BENCH=step CORNER=slow_cold` | runs one bench at one corner |
+| `make sim BENCH=step CORNER=slow_cold` | draws the core and runs one bench at one corner |
 | `make layout-png` | redraws doc/layout.png from the GDS |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives, with its table in build/crossings/results.md (recorded in doc/crossings.md) |
 
