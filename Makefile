@@ -31,11 +31,13 @@ crossings:
 clean:
 	rm -rf build
 
-# drawn core: GDS for signoff/core.toml, and its picture
+# drawn core: GDS for signoff/core.toml, and its picture; the latch-up check LU.b judges each part
+# of the N+ active, which the kit's rule deck in the sign-off DRC does not
 .PHONY: layout layout-png
 
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+	$(PYTHON_EXE) tools/latchup.py build/gds/core.gds
 
 layout-png:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds doc/layout.png

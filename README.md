@@ -52,7 +52,7 @@ The results tables are for these generators and currents. Two benches depart fro
 
 ![The drawn core](doc/layout.png)
 
-The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gds). The capacitor array below the transistors holds C (16 units) and the FB-to-PD capacitor (7 units) in a common-centroid arrangement, and both C_int (one unit each) in its top inner row, inside a ring of dummy units. The integrator's devices, the OFF follower and the level shift sit above the array's outlets, so that INT, FB and GOFF stay short.
+The drawn core (doc/layout.png, made by `make layout-png` from build/gds/core.gds). The capacitor array below the transistors holds C (16 units) and the FB-to-PD capacitor (7 units) in a common-centroid arrangement, and both C_int (one unit each) in its top inner row, inside a ring of dummy units. The integrator's devices, the OFF follower and the level shift sit above the array's outlets, so that INT, FB and GOFF stay short. Substrate ties sit along the nFET row, and one below the middle of the level shift's follower, so that every part of the N+ active lies within 20 um of a tie (the kit's latch-up rule LU.b). `make layout` checks this with tools/latchup.py, because the kit's rule deck in the sign-off DRC flags an N+ active shape only when no part of it comes within 20 um of a tie.
 
 ## Results
 
@@ -158,7 +158,7 @@ The project needs the sign-off tool `signoff`, ngspice 45 with the PDK's OSDI mo
 | Command | What it does |
 |---|---|
 | `make` | builds the receiver logic from source (build/receiver.vvp), draws the core (build/gds/core.gds) and runs the function bench at typical on its extracted netlist, printing its figures |
-| `make layout` | draws the core with layout/core.py under `$PYTHON_EXE` (build/gds/core.gds) |
+| `make layout` | draws the core with layout/core.py under `$PYTHON_EXE` (build/gds/core.gds), then fails if any part of its N+ active lies more than 20 um from a substrate tie (tools/latchup.py, LU.b) |
 | `make test` | builds the logic and the drawn core, runs the measurement tests (pytest), the receiver's Icarus testbench, `signoff run signoff/mosaicpixel.toml` and `signoff run signoff/core.toml`, then prints `signoff/pending` |
 | `make sim BENCH=step CORNER=slow_cold` | draws the core and runs one bench at one corner |
 | `make layout-png` | redraws doc/layout.png from the GDS |
@@ -175,7 +175,7 @@ CI runs `bash .ci/run`, which installs pytest and calls `make test`.
 | cells/ | the pixel's blocks as hand-written SPICE subcircuits |
 | benches/ | ngspice benches; benches/include holds the photodiode model, bias generators, auto-acknowledge, shot noise and the receiver link |
 | rtl/ | the four-phase receiver in SystemVerilog and its d_cosim wrapper |
-| tools/ | event, waveform and threshold measurement code, and the crossings runner |
+| tools/ | event, waveform and threshold measurement code, the crossings runner and the drawn core's latch-up check |
 | tests/ | tests of the measurement code and the receiver, test cases, planted faults |
 | layout/ | the KLayout script that draws the core |
 | signoff/ | the locked limits, the configurations and the pending list |

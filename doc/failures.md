@@ -184,3 +184,7 @@ A gate on SHIFT has only the 0.1 V between SHIFT and GOFF to work with. A gate o
 **Trip levels taken from the supply at t = 0.** After the move to a power-on start, the trip deck took half the supply from v(vdd) at t = 0, which is 0 V, and found the power-on edges of the lines (a refractory time of 1031 us). Levels now come from the settled supply, and every crossing is measured after the ramp starts.
 
 **Trip offset on the extracted core too slow for CI.** A trip run on the core takes 5 to 9 minutes, because VLEAK needs 3 ms from a power-on, so 20 mismatch samples would cost about two hours of thread time. The offset is a property of the trip stage and its replica alone, so the row trip_offset runs on a deck of the integrator and the trip stage (benches/tripoffset.sp), while trip_level and the other trip rows run on the core.
+
+## Drawn core: design rules
+
+**Level-shift follower too far from a substrate tie (LU.b).** The follower is one 70-finger nFET whose active runs 66 um along the nFET row, with the row's substrate ties at its two ends, so in the layout of commit 80d8059 the part from 95.1 to 123.1 um lay more than 20 um from any tie (tools/latchup.py on that layout). The sign-off DRC runs the kit's rule deck, which flags an N+ active shape only when no part of it comes within 20 um of a tie, so it passed there. Fix: a substrate tie below the follower's middle, which adds under 0.1 fF to AMP, VDDS and SHIFT in the extracted netlist, and `make layout` runs tools/latchup.py, which judges each part of the N+ active.
