@@ -255,7 +255,9 @@ draw_row(NMOS_ROW, 0.0)
 
 # a substrate tie below the middle of the shift's follower, whose 66 um of active leave the middle
 # more than 20 um from the row's ties at its ends (LU.b); below, it adds no length to AMP, VDDS or SHIFT
-ptap(76.35 + 66.1 / 2, -1.2)
+_, kind, w, l, ng, _, _, x = next(entry for entry in NMOS_ROW if entry[0] == "fol")
+follower = db.Region(pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng).begin_shapes_rec(layout.layer(*LAYERS["Activ"])))
+ptap(x + follower.bbox().to_dtype(layout.dbu).center().x, -1.2)
 draw_row(PMOS_ROW, ROW_P)
 draw_row(LONG_ROW, ROW_LONG)
 draw_row(LEAK_ROW, ROW_LEAK)

@@ -30,8 +30,7 @@ def too_far(layout: db.Layout, cell: db.Cell) -> db.Region:
     ties = (active & p_implant) - well
     reach = round(REACH_UM / layout.dbu)
     disc = db.Polygon.ellipse(db.Box(-reach, -reach, reach, reach), REACH_POINTS)
-    covered = ties.minkowski_sum(disc) if not ties.is_empty() else db.Region()
-    return n_active - covered
+    return n_active - ties.minkowski_sum(disc)
 
 
 def main(argv):
