@@ -106,27 +106,27 @@ Rows of the project at every corner (block benches and whole-pixel cases):
 
 With the core's schematic and without wire estimates, step_detect was met at typical for three of four steps, loop_overshoot was 15.8%, every measured mismatch sample stayed quiet under constant light and fired on both steps, and function gave 5 of 5 light edges between 100 pA and 200 pA. The second drawn core still carries 11.4 fF of wiring on INT_ON beside its 22.3 fF capacitor and 45.8 fF on GOFF. GOFF, the OFF follower's gate, then comes down over more than a millisecond after EN, the hold ends before it has arrived, and the OFF channel fires after every wake-up. The design failures describe it.
 
-The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS in its own run: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 363 fF of extracted wiring over 13,558 um², the core row at every corner, and the planted layout fault caught (run on commit 618b206).
+The self-test, model, sequencer, reset and flow rows have no bench yet and stand in `signoff/pending`. `signoff run signoff/core.toml` ends SIGNOFF PASS in its own run: zero DRC errors in the kit's deck, an LVS match of 119 devices and 18 ports, 363 fF of extracted wiring over 13,558 um², the core row at every corner (31.1, 49.7 and 75.9 mV), and the planted layout fault caught (clean-clone CI run on commit 09d15b4).
 
-Run time of the clean-clone run of `bash .ci/run` on commit 336fc3e (empty HOME, a copy of the shared lock beside it, nothing else running), which passed in 37 minutes of wall time on 8 cores: pytest 103 passed, the receiver testbench 462 passed and 0 failed, the specification check 2145 s (SIGNOFF OPEN, 16 of 53 items passed, every failure pending), the planted circuit fault 20 s, and `signoff/core.toml` SIGNOFF PASS with its layout fault caught. A bench's thread time is the sum of its runs' wall times, taken from the file times of their run folders, with eight runs at once, so each figure includes the load of the others.
+Run time of the clean-clone run of `bash .ci/run` on commit 09d15b4 (empty HOME, a copy of the shared lock beside it, nothing else running), which passed in 36 minutes of wall time on 8 cores: the latch-up check of the drawn core found no part too far from a tie, pytest 110 passed, the receiver testbench 462 passed and 0 failed, the specification check 2109 s (SIGNOFF OPEN, 16 of 53 items passed, every failure pending), the planted circuit fault 20 s, and `signoff/core.toml` SIGNOFF PASS with its layout fault caught. A bench's thread time is the sum of its runs' wall times, taken from the file times of their run folders, with eight runs at once, so each figure includes the load of the others.
 
 | Bench | Runs | Thread time | Longest run |
 |---|---|---|---|
-| function | 3 | 89 min | 30.3 min |
-| mismatch | 20 | 85 min | 5.4 min |
-| step | 18 | 35 min | 3.3 min |
-| constant | 12 | 25 min | 3.8 min |
-| wakecase | 6 | 15 min | 6.6 min |
-| ringing | 6 | 14 min | 3.0 min |
-| trip (on the core) | 3 | 12 min | 4.6 min |
-| wakeup | 3 | 11 min | 6.4 min |
-| threshold | 3 | 8 min (its fast_hot run left no end time) | 7.5 min |
-| powerdown | 12 | 7 min | 0.9 min |
-| quiescent | 2 | 4 min | 2.9 min |
-| tripoffset (20 mismatch samples) | 20 | 2 min | 0.1 min |
+| function | 3 | 90 min | 30.8 min |
+| mismatch | 20 | 71 min | 4.3 min |
+| step | 18 | 38 min | 3.9 min |
+| constant | 12 | 38 min | 5.2 min |
+| ringing | 6 | 16 min | 3.4 min |
+| wakecase | 6 | 14 min | 6.5 min |
+| trip (on the core) | 3 | 13 min | 5.2 min |
+| wakeup | 3 | 12 min | 6.8 min |
+| powerdown | 12 | 8 min | 1.0 min |
+| threshold | 3 | 8 min (each run stopped with timestep too small) | 6.7 min |
+| quiescent | 2 | 4 min | 3.1 min |
+| tripoffset (20 mismatch samples) | 20 | 2 min | 0.2 min |
 | floors, loopgain, dcop, leak | 12 | 7 min | 1.7 min |
 | restcur, reqline, hold, injleak | 18 | 5 min | 0.6 min |
-| total | 138 | about 318 min | |
+| total | 138 | about 325 min | |
 
 Against the budget below (30 minutes on 8 cores, 120 minutes of thread time, no run over 5 minutes), the run misses all three.
 
